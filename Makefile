@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+export TMPDIR := /tmp
+
+.PHONY: all rtl tables test signoff check pulse clean setup
+
+all: rtl
+
+rtl: build/rtl/wctl.spice
+
+build/rtl/wctl_mapped.v: rtl/wctl.sv rtl/wctl.tcl
+	mkdir -p build/rtl
+	yosys -q -c rtl/wctl.tcl
+
+build/rtl/wctl.spice: build/rtl/wctl_mapped.v rtl/netlist_to_spice.py
+	$(PYTHON) rtl/netlist_to_spice.py $< $@
+
+tables:
+	$(PYTHON) tables/mos_tables.py
+	$(PYTHON) tables/delay_table.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+check: setup all test signoff
+
+pulse: setup all
+	signoff sim signoff/gavel_strobe.toml pulse --corner tt
+	$(PYTHON) benches/pulse.py build/signoff/gavel_strobe.sim.pulse/spec/pulse/tt doc/pulse_tt.png
+
+clean:
+	rm -rf build
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

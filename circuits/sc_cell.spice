@@ -1,0 +1,19 @@
+.subckt sc_cell vdd vss seg s rsel col
+
+* sampling switch, hold on the shared middle diffusion
+* 3.5 um: 1.2 kohm at ss, top of span
+xsample hold s seg vss sg13_lv_nmos w=3.5u l=0.26u ng=2
+
+* 11.5 um square: 200 fF
+xcap hold vss cap_cmim w=11.5u l=11.5u
+
+* readout follower, n-well on col
+* 16 um: col 0.96 V at 100 uA at ss_cold, top of span
+* Every inverted follower loads col with its channel, so a wider one reads slower.
+xfollow drain hold col col sg13_lv_pmos w=16u l=0.13u ng=4
+* 2 um: under 0.1 V at 100 uA at ss, follower stays saturated
+xselect drain rsel vss vss sg13_lv_nmos w=2u l=0.13u
+
+* wiring
+chold hold vss 2f
+.ends

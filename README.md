@@ -1,0 +1,70 @@
+# gavel-strobe
+
+gavel-strobe is a 32-cell switched-capacitor waveform memory that samples at 1 GS/s on IHP SG13G2. It is meant for the receiver of an automotive lidar or industrial time-of-flight chip, where it records 32 ns of an echo around a stop trigger and reads it out slowly. It uses the kit's sg13_lv MOS transistors, cap_cmim capacitors and rppd resistors, and runs from one supply of 1.08 to 1.32 V between -40 and 125 C.
+
+An NMOS source follower drives a short trunk. The trunk feeds four segments of eight cells, and a group switch joins a segment to the trunk only while its cells are written, so the buffer never sees the switches of the other 24 cells. This is what lets every cell carry 200 fF, for low kT/C noise, and still track at more than 350 MHz. A current-starved delay line, launched once per frame by the clock, opens the cells' switches 1.0 ns apart. After a stop the frozen record is read one cell at a time through a PMOS follower in each cell onto one shared column line.
+
+```
+vin ──[sf_buffer]── trunk ─┬─[G0]─ seg0 ─ cells 0..7   ─┐
+        ▲ vbn              ├─[G1]─ seg1 ─ cells 8..15  ─┤
+        │                  ├─[G2]─ seg2 ─ cells 16..23 ─┼── col = vout
+        │                  └─[G3]─ seg3 ─ cells 24..31 ─┘      ▲
+        │                       ▲ g0..g3     ▲ s0..s31         │
+   [ro_bias] ───────────────────┼────────────┼─────────────────┘ readout source
+                                │            │          rsel0..rsel31
+clk, stop, rst_n ─[wctl]─ start ─[delay_line]┘ (vctrl)
+                   └─► held
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Required tools: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine (each installs the Python packages of `requirements.txt` first):
+
+| Command | What it does |
+|---|---|
+| `make pulse` | Simulates the whole circuit at tt capturing a 200 mV, 10 ns pulse with 1 ns edges, prints the 32 read-back samples and plots them to `doc/pulse_tt.png` |
+| `make check` | Builds everything, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+
+`.ci/run` runs `make check` after installing what it needs.
+
+## Operation
+
+The clock runs at 31.25 MHz, so one frame lasts 32 ns. Its high time must lie between 12.8 and 19.2 ns. While writing, every rising clock edge passes the launch gate as `start`, and a wave runs down the delay line. Cell i samples on the rising edge of tap i, and tracks from tap i-3. Group g is joined from tap 8g-5 to tap 8g+8 by a reset-dominant latch, so the group timing does not depend on the clock's high time.
+
+A rising `stop` is captured on its own edge and resolved by one flip-flop on the falling clock edge, which leaves half a period for metastability to settle. The launch gate then blocks the next rising edge. The record is the wave launched at the last passed edge, which lies between 16 ns before and 16 ns after the stop, so cell 0 samples between about 10 ns before and 22 ns after the stop. `held` rises three clock periods after the first blocked edge. Cell i is then read by raising `rsel` i for 15 ns into 1 pF on `vout`. A low `rst_n` clears `held` and the captured stop and returns the memory to writing.
+
+The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by a secant search from the delay table, one wave a try.
+
+| Port | Direction | Function |
+|---|---|---|
+| vin | in | analog input, 250 mV span about the centre level |
+| clk | in | 31.25 MHz clock, high for 12.8 to 19.2 ns |
+| stop | in | rising edge freezes the record |
+| rst_n | in | low clears the stop and held, and re-arms writing |
+| vctrl | in | delay-line control, 0 to vdd, about 0.68 V for 1.0 ns at tt |
+| rsel0..rsel31 | in | read select of each cell |
+| vout | out | column line, the read-back level of the selected cell |
+| held | out | high once the record is frozen and can be read |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Files
+
+| Folder | Content |
+|---|---|
+| circuits | one subcircuit a file, `gavel_strobe.spice` on top |
+| rtl | `wctl.sv`, its Yosys script and the writer of its transistor-level netlist |
+| benches | one ngspice deck a bench, and the scripts that turn a deck's records into figures |
+| tables | gm/ID, on-resistance, leakage and delay tables with their generators |
+| signoff | the configuration, the copied locked limits, and `pending` |
+| tests | tests of the measurement code and the netlist writer, with their cases |
+| doc | design review, design failures, plots |
+
+## CPU time
+
+CPU_TABLE
