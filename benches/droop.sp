@@ -6,7 +6,7 @@ gavel-strobe droop: held cells at both ends of the span, 500 ns after the stop
 .param tedge = 0.2n
 .param tfirst = 4n
 .param tstop = {tfirst + 9.3n}
-.param tread = 140n
+.param tread = 160n
 .param tslot = 15n
 .param tsecond = {tstop + 500n}
 .csparam supply = {vdd}
@@ -32,60 +32,58 @@ vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd})
 rrst rstsrc rst_n 50
 
 * measured cells read right after held and again 500 ns after the stop, others in between
-vrsel0 rselsrc0 0 pulse(0 {vdd} {tread + 5*tslot} 0.3n 0.3n 14.1n 1)
+* a bottom cell is read just before each block of measured reads, so that col comes
+* from the same level both times, never from its idle level near vdd
+vrsel0 rselsrc0 0 pulse(0 {vdd} {tsecond - 16*tslot} 0.3n 0.3n 14.1n 1)
 rrsel0 rselsrc0 rsel0 100
-vrsel1 rselsrc1 0 pulse(0 {vdd} {tread + 6*tslot} 0.3n 0.3n 14.1n 1)
+vrsel1 rselsrc1 0 pulse(0 {vdd} {tsecond - 15*tslot} 0.3n 0.3n 14.1n 1)
 rrsel1 rselsrc1 rsel1 100
-vrsel2 rselsrc2 0 pulse(0 {vdd} {tread + 7*tslot} 0.3n 0.3n 14.1n 1)
+vrsel2 rselsrc2 0 pulse(0 {vdd} {tsecond - 14*tslot} 0.3n 0.3n 14.1n 1)
 rrsel2 rselsrc2 rsel2 100
-vrsel3 rselsrc3 0 pulse(0 {vdd} {tread + 8*tslot} 0.3n 0.3n 14.1n 1)
+vrsel3 rselsrc3 0 pulse(0 {vdd} {tsecond - 13*tslot} 0.3n 0.3n 14.1n 1)
 rrsel3 rselsrc3 rsel3 100
-vrsel4 rselsrc4 0 pwl(0 0 {tread + 0*tslot} 0 {tread + 0*tslot + 0.3n} {vdd} {tread + 0*tslot + 14.4n} {vdd} {tread + 0*tslot + 14.7n} 0 {tsecond + 0*tslot} 0 {tsecond + 0*tslot + 0.3n} {vdd} {tsecond + 0*tslot + 14.4n} {vdd} {tsecond + 0*tslot + 14.7n} 0)
+vrsel4 rselsrc4 0 pwl(0 0 {tread + 1*tslot} 0 {tread + 1*tslot + 0.3n} {vdd} {tread + 1*tslot + 14.4n} {vdd} {tread + 1*tslot + 14.7n} 0 {tsecond + 0*tslot} 0 {tsecond + 0*tslot + 0.3n} {vdd} {tsecond + 0*tslot + 14.4n} {vdd} {tsecond + 0*tslot + 14.7n} 0)
 rrsel4 rselsrc4 rsel4 100
-vrsel5 rselsrc5 0 pulse(0 {vdd} {tread + 9*tslot} 0.3n 0.3n 14.1n 1)
+vrsel5 rselsrc5 0 pulse(0 {vdd} {tread} 0.3n 0.3n 14.1n 1)
 rrsel5 rselsrc5 rsel5 100
-vrsel6 rselsrc6 0 pulse(0 {vdd} {tread + 10*tslot} 0.3n 0.3n 14.1n 1)
+vrsel6 rselsrc6 0 pulse(0 {vdd} {tsecond - 1*tslot} 0.3n 0.3n 14.1n 1)
 rrsel6 rselsrc6 rsel6 100
-vrsel7 rselsrc7 0 pulse(0 {vdd} {tread + 11*tslot} 0.3n 0.3n 14.1n 1)
+vrsel7 rselsrc7 0 pulse(0 {vdd} {tsecond - 12*tslot} 0.3n 0.3n 14.1n 1)
 rrsel7 rselsrc7 rsel7 100
-vrsel8 rselsrc8 0 pulse(0 {vdd} {tread + 12*tslot} 0.3n 0.3n 14.1n 1)
+vrsel8 rselsrc8 0 pulse(0 {vdd} {tsecond - 11*tslot} 0.3n 0.3n 14.1n 1)
 rrsel8 rselsrc8 rsel8 100
-vrsel9 rselsrc9 0 pulse(0 {vdd} {tread + 13*tslot} 0.3n 0.3n 14.1n 1)
+vrsel9 rselsrc9 0 pulse(0 {vdd} {tsecond - 10*tslot} 0.3n 0.3n 14.1n 1)
 rrsel9 rselsrc9 rsel9 100
-vrsel10 rselsrc10 0 pulse(0 {vdd} {tread + 14*tslot} 0.3n 0.3n 14.1n 1)
+vrsel10 rselsrc10 0 pulse(0 {vdd} {tsecond - 9*tslot} 0.3n 0.3n 14.1n 1)
 rrsel10 rselsrc10 rsel10 100
-vrsel11 rselsrc11 0 pulse(0 {vdd} {tread + 15*tslot} 0.3n 0.3n 14.1n 1)
+vrsel11 rselsrc11 0 pulse(0 {vdd} {tsecond - 8*tslot} 0.3n 0.3n 14.1n 1)
 rrsel11 rselsrc11 rsel11 100
-vrsel12 rselsrc12 0 pwl(0 0 {tread + 1*tslot} 0 {tread + 1*tslot + 0.3n} {vdd} {tread + 1*tslot + 14.4n} {vdd} {tread + 1*tslot + 14.7n} 0 {tsecond + 1*tslot} 0 {tsecond + 1*tslot + 0.3n} {vdd} {tsecond + 1*tslot + 14.4n} {vdd} {tsecond + 1*tslot + 14.7n} 0)
+vrsel12 rselsrc12 0 pwl(0 0 {tread + 2*tslot} 0 {tread + 2*tslot + 0.3n} {vdd} {tread + 2*tslot + 14.4n} {vdd} {tread + 2*tslot + 14.7n} 0 {tsecond + 1*tslot} 0 {tsecond + 1*tslot + 0.3n} {vdd} {tsecond + 1*tslot + 14.4n} {vdd} {tsecond + 1*tslot + 14.7n} 0)
 rrsel12 rselsrc12 rsel12 100
-vrsel13 rselsrc13 0 pulse(0 {vdd} {tread + 16*tslot} 0.3n 0.3n 14.1n 1)
+vrsel13 rselsrc13 0 pulse(0 {vdd} {tsecond - 7*tslot} 0.3n 0.3n 14.1n 1)
 rrsel13 rselsrc13 rsel13 100
-vrsel14 rselsrc14 0 pulse(0 {vdd} {tread + 17*tslot} 0.3n 0.3n 14.1n 1)
+vrsel14 rselsrc14 0 pulse(0 {vdd} {tsecond - 6*tslot} 0.3n 0.3n 14.1n 1)
 rrsel14 rselsrc14 rsel14 100
-vrsel15 rselsrc15 0 pulse(0 {vdd} {tread + 18*tslot} 0.3n 0.3n 14.1n 1)
+vrsel15 rselsrc15 0 pulse(0 {vdd} {tsecond - 5*tslot} 0.3n 0.3n 14.1n 1)
 rrsel15 rselsrc15 rsel15 100
-vrsel16 rselsrc16 0 pulse(0 {vdd} {tread + 19*tslot} 0.3n 0.3n 14.1n 1)
+vrsel16 rselsrc16 0 pulse(0 {vdd} {tsecond - 4*tslot} 0.3n 0.3n 14.1n 1)
 rrsel16 rselsrc16 rsel16 100
-vrsel17 rselsrc17 0 pulse(0 {vdd} {tread + 20*tslot} 0.3n 0.3n 14.1n 1)
+vrsel17 rselsrc17 0 pulse(0 {vdd} {tsecond - 3*tslot} 0.3n 0.3n 14.1n 1)
 rrsel17 rselsrc17 rsel17 100
-vrsel18 rselsrc18 0 pulse(0 {vdd} {tread + 21*tslot} 0.3n 0.3n 14.1n 1)
+vrsel18 rselsrc18 0 pulse(0 {vdd} {tsecond - 2*tslot} 0.3n 0.3n 14.1n 1)
 rrsel18 rselsrc18 rsel18 100
-vrsel19 rselsrc19 0 pwl(0 0 {tread + 2*tslot} 0 {tread + 2*tslot + 0.3n} {vdd} {tread + 2*tslot + 14.4n} {vdd} {tread + 2*tslot + 14.7n} 0 {tsecond + 2*tslot} 0 {tsecond + 2*tslot + 0.3n} {vdd} {tsecond + 2*tslot + 14.4n} {vdd} {tsecond + 2*tslot + 14.7n} 0)
+vrsel19 rselsrc19 0 pwl(0 0 {tread + 3*tslot} 0 {tread + 3*tslot + 0.3n} {vdd} {tread + 3*tslot + 14.4n} {vdd} {tread + 3*tslot + 14.7n} 0 {tsecond + 2*tslot} 0 {tsecond + 2*tslot + 0.3n} {vdd} {tsecond + 2*tslot + 14.4n} {vdd} {tsecond + 2*tslot + 14.7n} 0)
 rrsel19 rselsrc19 rsel19 100
-vrsel20 rselsrc20 0 pulse(0 {vdd} {tread + 22*tslot} 0.3n 0.3n 14.1n 1)
-rrsel20 rselsrc20 rsel20 100
-vrsel21 rselsrc21 0 pwl(0 0 {tread + 3*tslot} 0 {tread + 3*tslot + 0.3n} {vdd} {tread + 3*tslot + 14.4n} {vdd} {tread + 3*tslot + 14.7n} 0 {tsecond + 3*tslot} 0 {tsecond + 3*tslot + 0.3n} {vdd} {tsecond + 3*tslot + 14.4n} {vdd} {tsecond + 3*tslot + 14.7n} 0)
+vrsel20 rsel20 0 0
+vrsel21 rselsrc21 0 pwl(0 0 {tread + 4*tslot} 0 {tread + 4*tslot + 0.3n} {vdd} {tread + 4*tslot + 14.4n} {vdd} {tread + 4*tslot + 14.7n} 0 {tsecond + 3*tslot} 0 {tsecond + 3*tslot + 0.3n} {vdd} {tsecond + 3*tslot + 14.4n} {vdd} {tsecond + 3*tslot + 14.7n} 0)
 rrsel21 rselsrc21 rsel21 100
-vrsel22 rselsrc22 0 pulse(0 {vdd} {tread + 23*tslot} 0.3n 0.3n 14.1n 1)
-rrsel22 rselsrc22 rsel22 100
-vrsel23 rselsrc23 0 pulse(0 {vdd} {tread + 24*tslot} 0.3n 0.3n 14.1n 1)
-rrsel23 rselsrc23 rsel23 100
-vrsel24 rselsrc24 0 pulse(0 {vdd} {tread + 25*tslot} 0.3n 0.3n 14.1n 1)
-rrsel24 rselsrc24 rsel24 100
+vrsel22 rsel22 0 0
+vrsel23 rsel23 0 0
+vrsel24 rsel24 0 0
 vrsel25 rsel25 0 0
 vrsel26 rsel26 0 0
 vrsel27 rsel27 0 0
-vrsel28 rselsrc28 0 pwl(0 0 {tread + 4*tslot} 0 {tread + 4*tslot + 0.3n} {vdd} {tread + 4*tslot + 14.4n} {vdd} {tread + 4*tslot + 14.7n} 0 {tsecond + 4*tslot} 0 {tsecond + 4*tslot + 0.3n} {vdd} {tsecond + 4*tslot + 14.4n} {vdd} {tsecond + 4*tslot + 14.7n} 0)
+vrsel28 rselsrc28 0 pwl(0 0 {tread + 5*tslot} 0 {tread + 5*tslot + 0.3n} {vdd} {tread + 5*tslot + 14.4n} {vdd} {tread + 5*tslot + 14.7n} 0 {tsecond + 4*tslot} 0 {tsecond + 4*tslot + 0.3n} {vdd} {tsecond + 4*tslot + 14.4n} {vdd} {tsecond + 4*tslot + 14.7n} 0)
 rrsel28 rselsrc28 rsel28 100
 vrsel29 rsel29 0 0
 vrsel30 rsel30 0 0
@@ -110,22 +108,22 @@ set vbottom = "$&vbottom"
 alter @vin[pwl] = [ 0 $vcm 1e-6 $vcm ]
 
 * vctrl search, one wave a try, secant on the step frequency
-* delay table at tt: 1.0 ns at 0.679 V, d(1/step)/d(vctrl) 4.10 per ns per V
+* delay table at tt: 1.0 ns at 0.5227 V, d(1/step)/d(vctrl) 2.894 per ns per V
 * a try within 1 ps of the step ends the search
-alter vcontrol dc = 0.679
+alter vcontrol dc = 0.5227
 stop when v(xtop.last) > $&half
 tran 0.1n 150n
 meas tran tedge1 when v(clk)=$&half rise=1
 meas tran tfirst1 when v(xtop.s0)=$&half fall=1
 meas tran tlast1 when v(xtop.s31)=$&half fall=1
 let frequency1 = 31 / (tlast1 - tfirst1)
-let vc3 = 0.679
+let vc3 = 0.5227
 let latency = tfirst1 - tedge1 + 5 * (1e-9 - 1 / frequency1)
 set tedge1 = "$&tedge1"
 set vc3 = "$&vc3"
 set latency = "$&latency"
 if abs(frequency1 - 1e9) > 1e6
-  let vc2 = 0.679 + (1e9 - frequency1) / 4.10e9
+  let vc2 = 0.5227 + (1e9 - frequency1) / 2.894e9
   if vc2 < 0
     let vc2 = 0
   end
@@ -141,9 +139,9 @@ if abs(frequency1 - 1e9) > 1e6
   meas tran tfirst2 when v(xtop.s0)=$&half fall=1
   meas tran tlast2 when v(xtop.s31)=$&half fall=1
   let frequency2 = 31 / (tlast2 - tfirst2)
-  let slope = 4.10e9
+  let slope = 2.894e9
   if abs(frequency2 - $frequency1) > 1e6
-    let slope = (frequency2 - $frequency1) / ($vc2 - 0.679)
+    let slope = (frequency2 - $frequency1) / ($vc2 - 0.5227)
   end
   let vc3 = $vc2 + (1e9 - frequency2) / slope
   if vc3 < 0
@@ -190,7 +188,7 @@ meas tran sample4 when v(xtop.s4)=$&half fall=1
 let after_sample = sample4 + 1e-9
 meas tran early4 find v(xtop.xarray.xcell4.hold) at=$&after_sample
 meas tran late4 find v(xtop.xarray.xcell4.hold) at=$&before_held
-let first = tread + 0 * tslot + 14.4e-9
+let first = tread + 1 * tslot + 14.4e-9
 let second = tsecond + 0 * tslot + 14.4e-9
 meas tran first4 find v(vout) at=$&first
 meas tran second4 find v(vout) at=$&second
@@ -199,7 +197,7 @@ meas tran sample12 when v(xtop.s12)=$&half fall=1
 let after_sample = sample12 + 1e-9
 meas tran early12 find v(xtop.xarray.xcell12.hold) at=$&after_sample
 meas tran late12 find v(xtop.xarray.xcell12.hold) at=$&before_held
-let first = tread + 1 * tslot + 14.4e-9
+let first = tread + 2 * tslot + 14.4e-9
 let second = tsecond + 1 * tslot + 14.4e-9
 meas tran first12 find v(vout) at=$&first
 meas tran second12 find v(vout) at=$&second
@@ -208,7 +206,7 @@ meas tran sample19 when v(xtop.s19)=$&half fall=1
 let after_sample = sample19 + 1e-9
 meas tran early19 find v(xtop.xarray.xcell19.hold) at=$&after_sample
 meas tran late19 find v(xtop.xarray.xcell19.hold) at=$&before_held
-let first = tread + 2 * tslot + 14.4e-9
+let first = tread + 3 * tslot + 14.4e-9
 let second = tsecond + 2 * tslot + 14.4e-9
 meas tran first19 find v(vout) at=$&first
 meas tran second19 find v(vout) at=$&second
@@ -217,7 +215,7 @@ meas tran sample21 when v(xtop.s21)=$&half fall=1
 let after_sample = sample21 + 1e-9
 meas tran early21 find v(xtop.xarray.xcell21.hold) at=$&after_sample
 meas tran late21 find v(xtop.xarray.xcell21.hold) at=$&before_held
-let first = tread + 3 * tslot + 14.4e-9
+let first = tread + 4 * tslot + 14.4e-9
 let second = tsecond + 3 * tslot + 14.4e-9
 meas tran first21 find v(vout) at=$&first
 meas tran second21 find v(vout) at=$&second
@@ -226,7 +224,7 @@ meas tran sample28 when v(xtop.s28)=$&half fall=1
 let after_sample = sample28 + 1e-9
 meas tran early28 find v(xtop.xarray.xcell28.hold) at=$&after_sample
 meas tran late28 find v(xtop.xarray.xcell28.hold) at=$&before_held
-let first = tread + 4 * tslot + 14.4e-9
+let first = tread + 5 * tslot + 14.4e-9
 let second = tsecond + 4 * tslot + 14.4e-9
 meas tran first28 find v(vout) at=$&first
 meas tran second28 find v(vout) at=$&second

@@ -119,22 +119,22 @@ set vlow = "$&vlow"
 alter @vin[pwl] = [ 0 $vlow 1e-6 $vlow ]
 
 * vctrl search, one wave a try, secant on the step frequency
-* delay table at tt: 1.0 ns at 0.679 V, d(1/step)/d(vctrl) 4.10 per ns per V
+* delay table at tt: 1.0 ns at 0.5227 V, d(1/step)/d(vctrl) 2.894 per ns per V
 * a try within 1 ps of the step ends the search
-alter vcontrol dc = 0.679
+alter vcontrol dc = 0.5227
 stop when v(xtop.last) > $&half
 tran 0.1n 150n
 meas tran tedge1 when v(clk)=$&half rise=1
 meas tran tfirst1 when v(xtop.s0)=$&half fall=1
 meas tran tlast1 when v(xtop.s31)=$&half fall=1
 let frequency1 = 31 / (tlast1 - tfirst1)
-let vc3 = 0.679
+let vc3 = 0.5227
 let latency = tfirst1 - tedge1 + 5 * (1e-9 - 1 / frequency1)
 set tedge1 = "$&tedge1"
 set vc3 = "$&vc3"
 set latency = "$&latency"
 if abs(frequency1 - 1e9) > 1e6
-  let vc2 = 0.679 + (1e9 - frequency1) / 4.10e9
+  let vc2 = 0.5227 + (1e9 - frequency1) / 2.894e9
   if vc2 < 0
     let vc2 = 0
   end
@@ -150,9 +150,9 @@ if abs(frequency1 - 1e9) > 1e6
   meas tran tfirst2 when v(xtop.s0)=$&half fall=1
   meas tran tlast2 when v(xtop.s31)=$&half fall=1
   let frequency2 = 31 / (tlast2 - tfirst2)
-  let slope = 4.10e9
+  let slope = 2.894e9
   if abs(frequency2 - $frequency1) > 1e6
-    let slope = (frequency2 - $frequency1) / ($vc2 - 0.679)
+    let slope = (frequency2 - $frequency1) / ($vc2 - 0.5227)
   end
   let vc3 = $vc2 + (1e9 - frequency2) / slope
   if vc3 < 0

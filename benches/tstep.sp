@@ -7,6 +7,10 @@ gavel-strobe tstep: sampling times at a 1.0 ns mean step
 
 vdd vdd 0 {vdd}
 
+* The follower-select node of every cell floats while col is held at vss, and the cold
+* operating point does not converge without a shunt on it.
+.option rshunt=1e12
+
 * control voltage
 vcontrol vctrl_source 0 0
 rcontrol vctrl_source vctrl 1k
@@ -37,9 +41,9 @@ xarray vdd 0 trunk
 set num_threads=1
 save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g1 g2 g3 last
 
-* tables/delay_table.csv at tt: 1.0 ns at 0.5966 V, d(1/step)/d(vctrl) 4.35 per ns per V
-set vtry = 0.5966
-let gain = 4.35e9
+* tables/delay_table.csv at tt: 1.0 ns at 0.5227 V, d(1/step)/d(vctrl) 2.894 per ns per V
+set vtry = 0.5227
+let gain = 2.894e9
 let target = 1e-9
 let tries = 0
 set vprevious = 0

@@ -73,11 +73,11 @@ cwire g vss 20f
 + g0 g1 g2 g3 last
 
 * control voltage to current
-* The resistor, not the mobility, sets the current, so the 1.0 ns point moves little over the corners
-* and the search from the table converges in three tries.
+* The resistor, not the mobility, sets the current, so the 1.0 ns point moves less over the
+* corners than it would with vctrl on the starver gates.
 * 8 um x 1 um: gate-source drop near threshold
 xconvert vconvert vctrl vsense vss sg13_lv_nmos w=8u l=1u
-* 13.6 kohm: about 13 uA at 0.55 V on vctrl
+* 13.6 kohm: about 14 uA at the 1.0 ns point at tt
 xsense vsense vss vss rppd w=1u l=52u
 * 30 um x 0.5 um: low drop, so the converter stays saturated at the fast end
 xconvert_load vconvert vconvert vdd vdd sg13_lv_pmos w=30u l=0.5u

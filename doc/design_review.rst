@@ -45,9 +45,10 @@ Findings
      - serious
      - Shared path under a tenth of the cell branch. Every joining path is
        at least one gate slower than the sampling path on the same tap.
-     - func with opposite patterns in its two frames; dltune prints the
-       smallest margin from a sampling edge to the join on the same tap
-       (join_margin_ps). The model's memory coefficient is not built yet.
+     - func with opposite patterns in its two frames; the rows join_order
+       and group_order on dltune, which measures every join against the
+       sampling edge of the same tap. The model's memory coefficient is not
+       built yet.
    * - 4
      - held could rise one wave early (while a second wave still tracks) or
        never (a last edge sampled on the rising clock).
@@ -55,9 +56,9 @@ Findings
      - held rises three clock periods after the launch gate closes, longer
        than the slowest line. Stop is captured on its own edge and
        resolved on clk. rst_n clears both.
-     - func prints held_ns; wctl_phase runs the mapped logic as transistors
-       with the stop at eight clock phases, a short pulse, a second stop
-       and a reset after held.
+     - the row held_timing on func; the row launch_gate on wctl_phase,
+       which runs the mapped logic as transistors with the stop at eight
+       clock phases, a short pulse, a second stop and a re-arm after held.
    * - 5
      - The switch's overdrive was argued from the buffer's threshold,
        which the bench removes by re-centring the input. A 2 um switch is
