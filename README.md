@@ -18,7 +18,30 @@ clk, stop, rst_n ─[wctl]─ start ─[delay_line]┘ (vctrl)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models by the bench named in the Run column, through `signoff run signoff/gavel_strobe.toml`. The droop and inl figures come from `signoff sim signoff/gavel_strobe.toml droop` and `... inl` at all corners, made after the last change to those decks. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C.
+
+| Row | Limit | Worst | At | Range | Run | Status |
+|---|---|---|---|---|---|---|
+| function_tt | 0 cells | 0 | tt | | func | met |
+| function | 0 cells | 0 | all | 0 | func | met |
+| power | at most 10 mW | 4.18 mW | tt | | func | met |
+| bandwidth | at least 350 MHz | 449 MHz | ss | 449 to 1396 | bw | met |
+| inl | at most 1% | INL_WORST | INL_AT | INL_RANGE | inl | INL_STATUS |
+| noise | at most 500 uV rms | 345 uV | ff | 316 to 345 | noise (estimate from .noise) | met |
+| droop | at most 10 mV | 6.04 mV | ff | 3.80 to 6.04 | droop | met |
+| step_mismatch | at most 30 ps rms | 17.4 ps | tt, 30 samples | 9.0 to 17.4 | tstep | met |
+| step_tuning | 0.995 to 1.005 ns | 1.0087 ns | ss | 0.9984 to 1.0087 | dltune | missed at ss |
+| startup | at most 1000 ns | 115 ns | ss_cold | 54 to 115 | startup | met |
+| model_agreement | at most 1 mV rms | | | | model | not built |
+| logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | | | | wctl_bench, wctl_reset, wctl_flow | not built |
+| bandwidth_stretch | at least 500 MHz | 449 MHz | ss | 449 to 1396 | bw | missed (stretch) |
+| dynamic_range | at least 60 dB | | | | model | not built (stretch) |
+
+The project adds four rows of its own: held_timing (held 63 to 125 ns after the stop in func, 119.1 to 119.4 ns), join_order and group_order (every join edge after the sampling edge of its tap in dltune, at least 32.5 ps and 161 ps), and launch_gate (no failed case of 11 in wctl_phase at any corner). All four are met. Rows not met, and parts not built, are listed in `signoff/pending`.
+
+![pulse capture](doc/pulse_tt.png)
+
+The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, from `make pulse` (schematic, tt).
 
 ## Use
 
@@ -38,6 +61,8 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 The clock runs at 31.25 MHz, so one frame lasts 32 ns. Its high time must lie between 12.8 and 19.2 ns. While writing, every rising clock edge passes the launch gate as `start`, and a wave runs down the delay line. Cell i samples on the rising edge of tap i, and tracks from tap i-3. Group g is joined from tap 8g-5 to tap 8g+8 by a reset-dominant latch, so the group timing does not depend on the clock's high time.
 
 A rising `stop` is captured on its own edge and resolved by one flip-flop on the falling clock edge, which leaves half a period for metastability to settle. The launch gate then blocks the next rising edge. The record is the wave launched at the last passed edge, which lies between 16 ns before and 16 ns after the stop, so cell 0 samples between about 10 ns before and 22 ns after the stop. `held` rises three clock periods after the first blocked edge. Cell i is then read by raising `rsel` i for 15 ns into 1 pF on `vout`. A low `rst_n` clears `held` and the captured stop and returns the memory to writing.
+
+While no cell is selected, col drifts up toward vdd, and a read that follows such a pause comes out high: by 11 mV at 28 ns after held in the droop bench (schematic, tt, 125 C). A read of any cell just before the reads that matter avoids it, and the droop bench does so.
 
 The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by a secant search from the delay table, one wave a try.
 
@@ -67,4 +92,17 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 
 ## CPU time
 
-CPU_TABLE
+CPU seconds of one run at tt, each ngspice run on one thread, read from the runs that made the results above:
+
+| Run | CPU at tt |
+|---|---|
+| func | 580 s |
+| inl | INL_CPU |
+| droop | 554 s |
+| tstep, one sample (30 are run) | 70 to 150 s |
+| dltune | 38 s |
+| wctl_phase | 106 s |
+| bw, noise, startup | under 5 s each |
+| planted fault (func at tt) | about 580 s |
+
+The whole `signoff run` took 47 minutes of wall time on 8 cores. That is longer than the 30 minutes aimed at, because inl and the 30 step-mismatch samples dominate, and it is listed in `signoff/pending`.
