@@ -6,7 +6,7 @@ gavel-strobe inl: nine captures along a slow input ramp, endpoint fit
 .param tedge = 0.2n
 .param tfirst = 4n
 .param tcapture = {7*tclk}
-.param tread = 136n
+.param tread = 150n
 .param tslot = 15n
 .csparam supply = {vdd}
 .csparam tfirst = {tfirst}
@@ -27,14 +27,16 @@ vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk clksrc clk 50
 vstop stopsrc 0 pulse(0 {vdd} {tfirst + 9.3n} {tedge} {tedge} 8n {tcapture})
 rstop stopsrc stop 50
-* re-armed 200 ns after each launch, after the last read
-vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} 204n {vdd} 204.2n 0 206.2n 0 206.4n {vdd} 428n {vdd} 428.2n 0 430.2n 0 430.4n {vdd} 652n {vdd} 652.2n 0 654.2n 0 654.4n {vdd} 876n {vdd} 876.2n 0 878.2n 0 878.4n {vdd} 1100n {vdd} 1100.2n 0 1102.2n 0 1102.4n {vdd} 1324n {vdd} 1324.2n 0 1326.2n 0 1326.4n {vdd} 1548n {vdd} 1548.2n 0 1550.2n 0 1550.4n {vdd} 1772n {vdd} 1772.2n 0 1774.2n 0 1774.4n {vdd})
+* re-armed 214 ns after each launch, after the last read
+vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} 218n {vdd} 218.2n 0 220.2n 0 220.4n {vdd} 442n {vdd} 442.2n 0 444.2n 0 444.4n {vdd} 666n {vdd} 666.2n 0 668.2n 0 668.4n {vdd} 890n {vdd} 890.2n 0 892.2n 0 892.4n {vdd} 1114n {vdd} 1114.2n 0 1116.2n 0 1116.4n {vdd} 1338n {vdd} 1338.2n 0 1340.2n 0 1340.4n {vdd} 1562n {vdd} 1562.2n 0 1564.2n 0 1564.4n {vdd} 1786n {vdd} 1786.2n 0 1788.2n 0 1788.4n {vdd})
 rrst rstsrc rst_n 50
 
-* one cell in every segment read each capture, the other selects held low
+* one cell in every segment read each capture, after a lead-in read of cell 2 that brings
+* col down from its idle level, the other selects held low
 vrsel0 rsel0 0 0
 vrsel1 rsel1 0 0
-vrsel2 rsel2 0 0
+vrsel2 rselsrc2 0 pulse(0 {vdd} {tfirst + tread - tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel2 rselsrc2 rsel2 100
 vrsel3 rselsrc3 0 pulse(0 {vdd} {tfirst + tread + 0*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel3 rselsrc3 rsel3 100
 vrsel4 rsel4 0 0
@@ -143,7 +145,7 @@ let ramp_start = $tedge1 + $latency + 3e-9
 let ramp_end = $tedge1 + $latency + 8 * tcapture + 27e-9
 alter @vin[pwl] = [ 0 $vbottom $&ramp_start $vbottom $&ramp_end $vtop 3e-6 $vtop ]
 
-tran 0.5n 1998n
+tran 0.5n 2008n
 echo "vctrl_v = $vc3"
 compose cells values 3 11 19 27
 echo "capture cell input read" > inl_points.txt

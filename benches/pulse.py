@@ -32,7 +32,7 @@ def main():
     right.plot(times, [row["read"] for row in rows], "s", color="tab:blue", label="read back on vout")
     right.set_ylabel("vout (V)")
     figure.legend(loc="upper right", fontsize=8)
-    left.set_title("pulse capture, schematic, tt", fontsize=9)
+    left.set_title("pulse bench, schematic, tt (made by benches/pulse.py)", fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2])
     return 0

@@ -103,6 +103,6 @@ CPU seconds of one run at tt, each ngspice run on one thread, read from the runs
 | dltune | 38 s |
 | wctl_phase | 106 s |
 | bw, noise, startup | under 5 s each |
-| planted fault (func at tt) | about 580 s |
+| planted fault (func at tt) | 512 s of wall time |
 
-The whole `signoff run` took 47 minutes of wall time on 8 cores. That is longer than the 30 minutes aimed at, because inl and the 30 step-mismatch samples dominate, and it is listed in `signoff/pending`.
+The whole `signoff run` took 55 minutes of wall time and 292 CPU minutes on 8 cores, while inl was still cut off at 30 minutes a corner, so a run with inl finishing takes longer. That is more than the 30 minutes aimed at, because inl and the 30 step-mismatch samples dominate, and it is listed in `signoff/pending`.
