@@ -26,7 +26,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | function | 0 cells | 0 | all | 0 | func | met |
 | power | at most 10 mW | 4.18 mW | tt | | func | met |
 | bandwidth | at least 350 MHz | 449 MHz | ss | 449 to 1396 | bw | met |
-| inl | at most 1% | INL_WORST | INL_AT | INL_RANGE | inl | INL_STATUS |
+| inl | at most 1% | 4.52% | fs_cold | 2.56 to 4.52 | inl | missed at every corner |
 | noise | at most 500 uV rms | 345 uV | ff | 316 to 345 | noise (estimate from .noise) | met |
 | droop | at most 10 mV | 6.04 mV | ff | 3.80 to 6.04 | droop | met |
 | step_mismatch | at most 30 ps rms | 17.4 ps | tt, 30 samples | 9.0 to 17.4 | tstep | met |
@@ -97,7 +97,7 @@ CPU seconds of one run at tt, each ngspice run on one thread, read from the runs
 | Run | CPU at tt |
 |---|---|
 | func | 580 s |
-| inl | INL_CPU |
+| inl | about 1200 s |
 | droop | 554 s |
 | tstep, one sample (30 are run) | 70 to 150 s |
 | dltune | 38 s |
