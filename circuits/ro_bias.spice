@@ -26,8 +26,8 @@ xinvp heldb held vdd vdd sg13_lv_pmos w=2u l=0.13u    ; drives the switch gates 
 xinvn heldb held vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates in a few ns
 xmn4 pr ng vss vss sg13_lv_nmos w=15u l=0.5u ng=3     ; 20 uA at 0.8 V drain, narrower than xmn1 for DIBL
 xmp5 pr pr vdd vdd sg13_lv_pmos w=80u l=1u ng=8       ; own diode keeps col steps off the loop
-xmp4 src pr vdd vdd sg13_lv_pmos w=640u l=1u ng=64    ; 160 uA, 88 uA at ss_cold settles col (2 pF) in 15 ns
-xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, a few mV at 160 uA
+xmp4 src pr vdd vdd sg13_lv_pmos w=640u l=1u ng=64    ; 8 times xmp5 (20 uA), for the 15 ns read into about 2 pF
+xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, scaled with xmp4
 xmdump vss held src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; matches xmsw
 xmpd col heldb vss vss sg13_lv_nmos w=2u l=0.13u      ; holds col at vss while writing
 

@@ -72,7 +72,7 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 | clk | in | 31.25 MHz clock, high for 12.8 to 19.2 ns |
 | stop | in | rising edge freezes the record |
 | rst_n | in | low clears the stop and held, and re-arms writing |
-| vctrl | in | delay-line control, 0 to vdd, about 0.6 V for 1.0 ns at tt |
+| vctrl | in | delay-line control, 0 to vdd, about 0.52 V for 1.0 ns at tt |
 | rsel0..rsel31 | in | read select of each cell |
 | vout | out | column line, the read-back level of the selected cell |
 | held | out | high once the record is frozen and can be read |
