@@ -24,9 +24,9 @@ xmn3 vbn vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=4   ; reference diode, 1 uA/um
 * source falls into triode, and its channel charge kicks the gate when held rises.
 xinvp heldb held vdd vdd sg13_lv_pmos w=2u l=0.13u    ; drives the switch gates in a few ns
 xinvn heldb held vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates in a few ns
-xmn4 pr ng vss vss sg13_lv_nmos w=15u l=0.5u ng=3     ; 20 uA at 0.8 V drain, narrower than xmn1 for DIBL
-xmp5 pr pr vdd vdd sg13_lv_pmos w=80u l=1u ng=8       ; own diode keeps col steps off the loop
-xmp4 src pr vdd vdd sg13_lv_pmos w=640u l=1u ng=64    ; 8 times xmp5 (20 uA), for the 15 ns read into about 2 pF
+xmn4 pr ng vss vss sg13_lv_nmos w=120u l=0.5u ng=24   ; 8 times xmn4's old 20 uA, narrower than 8 xmn1 for DIBL
+xmp5 pr pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; own diode keeps col steps off the loop
+xmp4 src pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 1:1 with xmp5
 xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, scaled with xmp4
 xmdump vss held src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; matches xmsw
 xmpd col heldb vss vss sg13_lv_nmos w=2u l=0.13u      ; holds col at vss while writing

@@ -1,4 +1,4 @@
-.subckt sc_cell vdd vss seg s rsel col
+.subckt sc_cell vdd vss seg s rsel col park
 
 * sampling switch, hold on the shared middle diffusion
 * 3.5 um: 1.2 kohm at ss, top of span
@@ -13,6 +13,9 @@ xcap hold vss cap_cmim w=11.5u l=11.5u
 xfollow drain hold col col sg13_lv_pmos w=16u l=0.13u ng=4
 * 2 um: under 0.1 V at 100 uA at ss, follower stays saturated
 xselect drain rsel vss vss sg13_lv_nmos w=2u l=0.13u
+* The drain is grounded while the segment is joined, so every sample is taken with the
+* drain at one level. A drain left floating carries the last read into the next record.
+xpark drain park vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wiring
 chold hold vss 2f
