@@ -5,9 +5,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl tables test signoff check pulse clean setup
+.PHONY: all rtl layout tables test signoff check pulse clean setup
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/wctl.spice
 
@@ -17,6 +17,11 @@ build/rtl/wctl_mapped.v: rtl/wctl.sv rtl/wctl.tcl
 
 build/rtl/wctl.spice: build/rtl/wctl_mapped.v rtl/netlist_to_spice.py
 	$(PYTHON) rtl/netlist_to_spice.py $< $@
+
+layout: build/layout/sc_array.gds
+
+build/layout/sc_array.gds: layout/sc_array.py
+	$(PYTHON) layout/sc_array.py $@
 
 tables:
 	$(PYTHON) tables/mos_tables.py

@@ -54,13 +54,4 @@ xcell29 vdd vss seg3 s29 rsel29 col g3 sc_cell
 xcell30 vdd vss seg3 s30 rsel30 col g3 sc_cell
 xcell31 vdd vss seg3 s31 rsel31 col g3 sc_cell
 xdummy1 vdd vss seg3 vss vss col vss sc_cell
-
-* wiring
-ctrunk trunk vss 30f
-cseg0 seg0 vss 30f
-cseg1 seg1 vss 30f
-cseg2 seg2 vss 30f
-cseg3 seg3 vss 30f
-* col carries the shared n-well of the followers too
-ccol col vss 250f
 .ends

@@ -16,7 +16,4 @@ xselect drain rsel vss vss sg13_lv_nmos w=2u l=0.13u
 * The drain is grounded while the segment is joined, so every sample is taken with the
 * drain at one level. A drain left floating carries the last read into the next record.
 xpark drain park vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* wiring
-chold hold vss 2f
 .ends
