@@ -1,21 +1,22 @@
-gavel-strobe dltune: vctrl searched for a 1.0 ns mean step
+gavel-strobe dltune: vctrl searched for a 1.0 ns mean step, then two waves 32 ns apart
 .include ../circuits/delay_line.spice
 .include ../circuits/sc_array.spice
 
 .csparam half = {vdd/2}
-.csparam vmax = {vdd}
+.csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
 
-* The follower-select node of every cell floats while col is held at vss, and the cold
-* operating point does not converge without a shunt on it.
+* The follower-select node of every cell floats at the operating point, where every group
+* enable is low and so is its park switch, and the operating point at fs_cold does not
+* converge without a shunt on it.
 .option rshunt=1e12
 
 * control voltage
 vcontrol vctrl_source 0 0
 rcontrol vctrl_source vctrl 1k
 
-* one start pulse, shaped by a standard cell as the write control would
+* one start pulse for the search, shaped by a standard cell as the write control would
 vstart start_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 16n 1)
 rstart start_source start_in 50
 xstartbuf start start_in vdd 0 sg13g2_buf_2
@@ -40,94 +41,77 @@ xarray vdd 0 trunk
 .control
 set num_threads=1
 save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g1 g2 g3 last
+set vctrl_source = vcontrol
+set vctrl_first = s0
+set vctrl_final = s31
+set vctrl_end = last
+.endc
 
-* tables/delay_table.csv at tt: 1.0 ns at 0.5227 V, d(1/step)/d(vctrl) 2.894 per ns per V
-set vtry = 0.5227
-let gain = 2.894e9
-let target = 1e-9
-let tries = 0
-set vprevious = 0
-set fprevious = 0
+.include vctrl_search.sp
 
-while tries lt 3
-  alter vcontrol dc = $vtry
-  delete all
-  stop when v(last) > $&half
-  tran 50p 150n
-  let tries = tries + 1
+.control
+* A wave is launched every 32 ns while writing, so the second wave starts while the first is still in
+* the line, and the third launch falls inside the second wave's run, as in a system.
+let wave_end = time[length(time) - 1] + 33e-9
+alter @vstart[pulse] = [ 0 $&supply 1e-9 0.2e-9 0.2e-9 16e-9 32e-9 ]
+tran 50p $&wave_end
 
+foreach wave 1 2
+  * mean step
   let tfirst = -1
   let tlast = -1
-  meas tran tfirst when v(s0)=$&half fall=1
-  meas tran tlast when v(s31)=$&half fall=1
+  meas tran tfirst when v(s0)=$&half fall=$wave
+  meas tran tlast when v(s31)=$&half fall=$wave
   if tfirst lt 0 or tlast le tfirst
-    echo "try $&tries at vctrl $vtry: no complete wave"
-    break
+    echo "wave $wave: no complete wave"
+    quit 1
   end
-  let step = (tlast - tfirst) / 31
-  let frequency = 1 / step
-  echo "try $&tries: vctrl $vtry V, step $&step s"
-  if abs(step - target) le 2e-12 or tries ge 3
-    break
-  end
+  let step_$wave = (tlast - tfirst) / 31
 
-  * table slope for the second try, secant after it
-  if tries eq 1
-    let vnext = $vtry + (1 / target - frequency) / gain
-  else
-    if abs(frequency - $fprevious) lt 1e5
-      break
-    end
-    let vnext = $vtry + (1 / target - frequency) * ($vtry - $vprevious) / (frequency - $fprevious)
-  end
-  let vnext = max(0, min(vmax, vnext))
-  set vprevious = $vtry
-  set fprevious = "$&frequency"
-  set vtry = "$&vnext"
-end
-
-if tfirst gt 0 and tlast gt tfirst
   * joins against samples on the same tap
-  let margin = 1
+  let margin_$wave = 1
   foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
     let j = $i + 3
     let tsample = -1
     let tjoin = -1
-    meas tran tsample when v(s$i)=$&half fall=1
-    meas tran tjoin when v(s$&j)=$&half rise=1
+    meas tran tsample when v(s$i)=$&half fall=$wave
+    meas tran tjoin when v(s$&j)=$&half rise=$wave
     if tsample lt 0 or tjoin lt 0
-      let margin = -1
-      echo "strobe pair $i, $&j: missing edge"
-      break
+      echo "wave $wave, strobe pair $i, $&j: missing edge"
+      quit 1
     end
-    let margin = min(margin, tjoin - tsample)
+    let margin_$wave = min(margin_$wave, tjoin - tsample)
   end
 
   * group joins against samples on taps 3, 11 and 19
-  let group = 1
+  let group_$wave = 1
   foreach g 1 2 3
     let tap = 8 * $g - 5
     let tsample = -1
     let tjoin = -1
-    meas tran tsample when v(s$&tap)=$&half fall=1
-    meas tran tjoin when v(g$g)=$&half rise=1
+    meas tran tsample when v(s$&tap)=$&half fall=$wave
+    meas tran tjoin when v(g$g)=$&half rise=$wave
     if tsample lt 0 or tjoin lt 0
-      let group = -1
-      echo "group $g: missing edge"
-      break
+      echo "wave $wave, group $g: missing edge"
+      quit 1
     end
-    let group = min(group, tjoin - tsample)
-  end
-
-  if margin gt -1 and group gt -1
-    let step_ns = step * 1e9
-    let join_margin_ps = margin * 1e12
-    let group_margin_ps = group * 1e12
-    echo "step_ns = $&step_ns"
-    echo "vctrl_v = $vtry"
-    echo "join_margin_ps = $&join_margin_ps"
-    echo "group_margin_ps = $&group_margin_ps"
+    let group_$wave = min(group_$wave, tjoin - tsample)
   end
 end
+
+let step_ns = step_1 * 1e9
+let step2_ns = step_2 * 1e9
+let join_margin_ps = min(margin_1, margin_2) * 1e12
+let group_margin_ps = min(group_1, group_2) * 1e12
+let join_margin2_ps = margin_2 * 1e12
+let group_margin2_ps = group_2 * 1e12
+echo "step_ns = $&step_ns"
+echo "step2_ns = $&step2_ns"
+echo "join_margin_ps = $&join_margin_ps"
+echo "group_margin_ps = $&group_margin_ps"
+echo "join_margin2_ps = $&join_margin2_ps"
+echo "group_margin2_ps = $&group_margin2_ps"
+echo "vctrl_v = $vctrl_v"
+echo "vctrl_tries = $vctrl_tries"
 .endc
 .end

@@ -3,12 +3,12 @@ gavel-strobe tstep: sampling times at a 1.0 ns mean step
 .include ../circuits/sc_array.spice
 
 .csparam half = {vdd/2}
-.csparam vmax = {vdd}
 
 vdd vdd 0 {vdd}
 
-* The follower-select node of every cell floats while col is held at vss, and the cold
-* operating point does not converge without a shunt on it.
+* The follower-select node of every cell floats at the operating point, where every group
+* enable is low and so is its park switch, and the operating point at fs_cold does not
+* converge without a shunt on it.
 .option rshunt=1e12
 
 * control voltage
@@ -39,78 +39,39 @@ xarray vdd 0 trunk
 
 .control
 set num_threads=1
-save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g1 g2 g3 last
+save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 last
+set vctrl_source = vcontrol
+set vctrl_first = s0
+set vctrl_final = s31
+set vctrl_end = last
+* A sample whose mean step is within 2% of 1.0 ns is measured as it is. Its deviations
+* scale with the step, so the figure moves by 2% at most, and most samples need one wave.
+set vctrl_tolerance = 20e-12
+.endc
 
-* tables/delay_table.csv at tt: 1.0 ns at 0.5227 V, d(1/step)/d(vctrl) 2.894 per ns per V
-set vtry = 0.5227
-let gain = 2.894e9
-let target = 1e-9
-let tries = 0
-set vprevious = 0
-set fprevious = 0
+.include vctrl_search.sp
 
-while tries lt 3
-  alter vcontrol dc = $vtry
-  delete all
-  stop when v(last) > $&half
-  tran 50p 150n
-  let tries = tries + 1
-
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when v(s0)=$&half fall=1
-  meas tran tlast when v(s31)=$&half fall=1
-  if tfirst lt 0 or tlast le tfirst
-    echo "try $&tries at vctrl $vtry: no complete wave"
-    break
+.control
+* sampling times of the chosen try
+let sampling = vector(32)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let tsample = -1
+  meas tran tsample when v(s$i)=$&half fall=1
+  if tsample lt 0
+    echo "s$i: no sampling edge"
+    quit 1
   end
-  let step = (tlast - tfirst) / 31
-  let frequency = 1 / step
-  echo "try $&tries: vctrl $vtry V, step $&step s"
-  if abs(step - target) le 2e-12 or tries ge 3
-    break
-  end
-
-  * table slope for the second try, secant after it
-  if tries eq 1
-    let vnext = $vtry + (1 / target - frequency) / gain
-  else
-    if abs(frequency - $fprevious) lt 1e5
-      break
-    end
-    let vnext = $vtry + (1 / target - frequency) * ($vtry - $vprevious) / (frequency - $fprevious)
-  end
-  let vnext = max(0, min(vmax, vnext))
-  set vprevious = $vtry
-  set fprevious = "$&frequency"
-  set vtry = "$&vnext"
+  let sampling[$i] = tsample
 end
-
-if tfirst gt 0 and tlast gt tfirst
-  * sampling times of the last try
-  let sampling = vector(32)
-  let complete = 1
-  foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let tsample = -1
-    meas tran tsample when v(s$i)=$&half fall=1
-    if tsample lt 0
-      let complete = 0
-      echo "s$i: no sampling edge"
-      break
-    end
-    let sampling[$i] = tsample
-  end
-  if complete eq 1
-    set wave = $curplot
-    setplot new
-    let cell = vector(32)
-    let sampling = {$wave}.sampling
-    setscale cell
-    wrdata sampling_times.txt sampling
-    let step_ns = {$wave}.step * 1e9
-    echo "step_ns = $&step_ns"
-    echo "vctrl_v = $vtry"
-  end
-end
+set wave = $curplot
+setplot new
+let cell = vector(32)
+let sampling = {$wave}.sampling
+setscale cell
+wrdata sampling_times.txt sampling
+let step_ns = $vctrl_step * 1e9
+echo "step_ns = $&step_ns"
+echo "vctrl_v = $vctrl_v"
+echo "vctrl_tries = $vctrl_tries"
 .endc
 .end

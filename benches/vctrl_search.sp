@@ -1,0 +1,130 @@
+* vctrl search for a 1.0 ns mean step, one wave a try, at most three tries
+*
+* The including deck must provide:
+*   .param vdd and .temp, as signoff writes them, and the kit's MOS and resistor corner libraries
+*   the voltage source that sets vctrl, and a stimulus that launches a wave near the start of
+*   the run (only the first wave is measured, and it must pass cell 31 within 150 ns)
+*   a .control block ahead of this .include that saves the three nodes below and sets
+*     vctrl_source  the name of that source (vcontrol)
+*     vctrl_first   the strobe of cell 0 (s0, xtop.s0)
+*     vctrl_final   the strobe of cell 31 (s31, xtop.s31)
+*     vctrl_end     a node that rises once the wave has passed cell 31 (last, xtop.last)
+* and may set vctrl_tolerance, the step error in s that ends the search (2e-12 unless set).
+*
+* Afterwards these variables are set:
+*   vctrl_v          the control voltage of the try nearest 1.0 ns, in V
+*   vctrl_step       the mean step of that try, s31 against s0 falling, in s
+*   vctrl_tries      the number of tries simulated
+*   vctrl_condition  the row of tables/delay_start.sp that gave the start point
+* The source stands at vctrl_v, no stop condition is left, and the plot of that try is current.
+* The search quits ngspice with exit code 1 when the supply, temperature and kit parameters
+* match no condition of the delay table, or when a try has no complete wave.
+
+.include ../tables/delay_start.sp
+
+.csparam vctrl_supply = {vdd}
+.csparam vctrl_nmos = {sg13g2_lv_nmos_ctl}
+.csparam vctrl_pmos = {sg13g2_lv_pmos_ctl}
+.csparam vctrl_rppd = {rsh_rppd}
+
+.control
+if $?vctrl_source eq 0 or $?vctrl_first eq 0 or $?vctrl_final eq 0 or $?vctrl_end eq 0
+  echo "vctrl search: the deck must set vctrl_source, vctrl_first, vctrl_final and vctrl_end"
+  quit 1
+end
+if $?temp eq 0
+  echo "vctrl search: the deck has no .temp, so the condition can't be told"
+  quit 1
+end
+if $?vctrl_tolerance eq 0
+  set vctrl_tolerance = 2e-12
+end
+
+* condition of this run
+let vctrl_row = 0
+let vctrl_index = 1
+while vctrl_index le delay_conditions
+  let vctrl_match = 1
+  if abs(delay_vdd_$&vctrl_index - vctrl_supply) gt 1e-3 or abs(delay_temp_$&vctrl_index - $temp) gt 0.5
+    let vctrl_match = 0
+  end
+  if abs(delay_nmos_$&vctrl_index / vctrl_nmos - 1) gt 1e-4 or abs(delay_pmos_$&vctrl_index / vctrl_pmos - 1) gt 1e-4
+    let vctrl_match = 0
+  end
+  if abs(delay_rppd_$&vctrl_index / vctrl_rppd - 1) gt 1e-4
+    let vctrl_match = 0
+  end
+  if vctrl_match eq 1
+    let vctrl_row = vctrl_index
+  end
+  let vctrl_index = vctrl_index + 1
+end
+if vctrl_row eq 0
+  echo "vctrl search: no condition of the delay table at vdd $&vctrl_supply V, $temp C,"
+  echo "vctrl search: sg13g2_lv_nmos_ctl $&vctrl_nmos, sg13g2_lv_pmos_ctl $&vctrl_pmos, rsh_rppd $&vctrl_rppd"
+  quit 1
+end
+set vctrl_condition = "$&vctrl_row"
+let vctrl_start = delay_vctrl_$&vctrl_row
+let vctrl_gain = delay_gain_$&vctrl_row
+let vctrl_half = vctrl_supply / 2
+set vctrl_try = "$&vctrl_start"
+set vctrl_gain = "$&vctrl_gain"
+set vctrl_half = "$&vctrl_half"
+set vctrl_tries = 0
+set vctrl_error = 1
+
+* The table's slope sets the second try, and the secant of the last two tries the third.
+while $vctrl_tries lt 3
+  alter $vctrl_source dc = $vctrl_try
+  delete all
+  stop when v($vctrl_end) > $vctrl_half
+  tran 50p 150n
+  let vctrl_count = $vctrl_tries + 1
+  set vctrl_tries = "$&vctrl_count"
+
+  let vctrl_tfirst = -1
+  let vctrl_tlast = -1
+  meas tran vctrl_tfirst when v($vctrl_first)=$vctrl_half fall=1
+  meas tran vctrl_tlast when v($vctrl_final)=$vctrl_half fall=1
+  if vctrl_tfirst le 0 or vctrl_tlast le vctrl_tfirst
+    echo "vctrl search: try $vctrl_tries at $vctrl_try V has no complete wave"
+    quit 1
+  end
+  let vctrl_mean = (vctrl_tlast - vctrl_tfirst) / 31
+  let vctrl_frequency = 1 / vctrl_mean
+  let vctrl_miss = abs(vctrl_mean - 1e-9)
+  echo "vctrl search: try $vctrl_tries at $vctrl_try V, step $&vctrl_mean s"
+
+  if vctrl_miss lt $vctrl_error
+    set vctrl_error = "$&vctrl_miss"
+    set vctrl_v = $vctrl_try
+    set vctrl_step = "$&vctrl_mean"
+    set vctrl_plot = $curplot
+  end
+  if vctrl_miss le $vctrl_tolerance or $vctrl_tries ge 3
+    break
+  end
+
+  let vctrl_slope = $vctrl_gain * 1e9
+  if $vctrl_tries gt 1
+    let vctrl_move = $vctrl_try - $vctrl_previous_v
+    if abs(vctrl_move) gt 1e-6
+      let vctrl_slope = (vctrl_frequency - $vctrl_previous_frequency) / vctrl_move
+    end
+    if vctrl_slope le 0
+      let vctrl_slope = $vctrl_gain * 1e9
+    end
+  end
+  let vctrl_next = $vctrl_try + (1e9 - vctrl_frequency) / vctrl_slope
+  let vctrl_next = max(0, min(vctrl_supply, vctrl_next))
+  set vctrl_previous_v = $vctrl_try
+  set vctrl_previous_frequency = "$&vctrl_frequency"
+  set vctrl_try = "$&vctrl_next"
+end
+
+setplot $vctrl_plot
+alter $vctrl_source dc = $vctrl_v
+delete all
+echo "vctrl search: $vctrl_v V, step $vctrl_step s, condition $vctrl_condition, tries $vctrl_tries"
+.endc
