@@ -32,9 +32,14 @@ xbias vdd vss held col vbn ro_bias
 set num_threads=1
 save trunk xarray.xcell29.hold
 
-* input level that centres the trunk
-dc vsrc 0.3 1.3 0.002
-meas dc vin_cm when v(trunk)=0.26
+set centre_source = vsrc
+set centre_node = trunk
+.endc
+
+.include centre_level.sp
+
+.control
+let vin_cm = $centre_v
 echo "vin_cm_v = $&vin_cm"
 let vin_top = vin_cm + 0.125
 alter vsrc dc = vin_top

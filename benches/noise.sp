@@ -46,9 +46,15 @@ set num_threads=1
 option sparse
 save trunk
 
+set centre_source = vsrc
+set centre_node = trunk
+.endc
+
+.include centre_level.sp
+
+.control
 * input at the top of the span
-dc vsrc 0.3 1.3 0.002
-meas dc vin_cm when v(trunk)=0.26
+let vin_cm = $centre_v
 echo "vin_cm_v = $&vin_cm"
 let vin_top = vin_cm + 0.125
 alter vsrc dc = vin_top

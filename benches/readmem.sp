@@ -54,12 +54,17 @@ cload col 0 1p
 set num_threads=1
 save col trunk
 
-* input level that centres the trunk
-dc vin 0.3 1.3 0.002
-meas dc vcm when v(trunk)=0.26
-let low = vcm - 0.125
-let high = vcm + 0.125
-set vcm = "$&vcm"
+set centre_source = vin
+set centre_node = trunk
+.endc
+
+.include centre_level.sp
+
+.control
+set vcm = $centre_v
+echo "vin_cm_v = $vcm"
+let low = $vcm - 0.125
+let high = $vcm + 0.125
 set low = "$&low"
 set high = "$&high"
 
