@@ -5,6 +5,8 @@ from collections import defaultdict
 
 from records import RecordError, main, read_table
 
+MIN_CAPTURES = 5
+
 
 def endpoint_inl_pct(inputs, reads):
     """Largest distance from the line through the two end points, in percent of the end-to-end read span."""
@@ -22,21 +24,43 @@ def endpoint_inl_pct(inputs, reads):
     return 100 * worst / abs(span)
 
 
+def capture_steps(by_cell):
+    """Mean over the cells of the read step from each capture to the next, in order of capture."""
+    count = len(next(iter(by_cell.values())))
+    steps = []
+    for capture in range(1, count):
+        changes = [points[capture][1] - points[capture - 1][1] for points in by_cell.values()]
+        steps.append(sum(changes) / len(changes))
+    return steps
+
+
 def compute(folder):
-    rows = read_table(folder / "inl_points.txt", ["capture", "cell", "input", "read"])
-    by_cell = defaultdict(list)
+    rows = read_table(folder / "inl_points.txt", ["capture", "cell", "input", "read", "source_vsd"])
+    by_cell = defaultdict(dict)
     for row in rows:
-        by_cell[int(row["cell"])].append((row["input"], row["read"]))
-    counts = {len(points) for points in by_cell.values()}
-    if counts != {9}:
-        raise RecordError(f"every cell needs nine captures, found {sorted(counts)}")
-    if len(by_cell) != 4:
-        raise RecordError(f"one cell in every segment expected, found {sorted(by_cell)}")
-    figures = {}
-    for cell, points in sorted(by_cell.items()):
+        cell, capture = int(row["cell"]), int(row["capture"])
+        if capture in by_cell[cell]:
+            raise RecordError(f"cell {cell} has capture {capture} twice")
+        by_cell[cell][capture] = (row["input"], row["read"])
+    captures = {tuple(sorted(points)) for points in by_cell.values()}
+    if len(captures) != 1:
+        raise RecordError("the cells were not read in the same captures")
+    numbers = captures.pop()
+    if numbers != tuple(range(len(numbers))) or len(numbers) < MIN_CAPTURES:
+        raise RecordError(f"captures 0 to {MIN_CAPTURES - 1} or more expected, found {list(numbers)}")
+    if {cell // 8 for cell in by_cell} != {0, 1, 2, 3}:
+        raise RecordError(f"cells {sorted(by_cell)} do not cover every segment")
+    ordered = {cell: [points[capture] for capture in numbers] for cell, points in by_cell.items()}
+
+    per_cell = {}
+    for cell, points in sorted(ordered.items()):
         inputs, reads = zip(*points)
-        figures[f"inl_cell{cell}_pct"] = endpoint_inl_pct(inputs, reads)
-    figures = {"inl_pct": max(figures.values()), **figures}
+        per_cell[f"inl_cell{cell}_pct"] = endpoint_inl_pct(inputs, reads)
+    figures = {"inl_pct": max(per_cell.values())}
+    for number, step in enumerate(capture_steps(ordered), start=1):
+        figures[f"step{number}_mv"] = 1000 * step
+    figures["source_vsd_min_mv"] = 1000 * min(row["source_vsd"] for row in rows)
+    figures.update(per_cell)
     return figures
 
 

@@ -1,82 +1,117 @@
-ro_bias start-up from a supply ramp and from the zero-current state
-.include ../circuits/ro_bias.spice
+gavel-strobe startup: whole circuit from a supply ramp and from a zero-current bias loop
+.include ../circuits/gavel_strobe.spice
 
-* bias with its loads
-* The sink gate is drawn with drain and source at vss, so the whole channel loads vbn,
-* more than the sink in saturation does.
-.subckt loads sup vbn col
-xsink 0 vbn 0 0 sg13_lv_nmos w=3000u l=0.5u ng=150
-xcol col 0 cap_cmim w=25.8u l=25.8u
-xfollow drain gate col col sg13_lv_pmos w=10u l=1u
-xselect drain sup 0 0 sg13_lv_nmos w=4u l=0.13u
-vgate gate 0 0.3
-.ends
+.param vstart = {vdd}
+.csparam supply = {vdd}
 
-* working point, supply ramp, zero-current state
-vwork supw 0 {vdd}
-vramp supr 0 pwl(0 0 100n {vdd})
-vzero supz 0 {vdd}
-xtiew heldw supw 0 sg13g2_tiehi
-xtier heldr supr 0 sg13g2_tiehi
-xtiez heldz supz 0 sg13g2_tiehi
-xbiasw supw 0 heldw cw vbnw ro_bias
-xbiasr supr 0 heldr cr vbnr ro_bias
-xbiasz supz 0 heldz cz vbnz ro_bias
-vmw cw colw 0
-vmr cr colr 0
-vmz cz colz 0
-xloadw supw vbnw colw loads
-xloadr supr vbnr colr loads
-xloadz supz vbnz colz loads
+* supply from vstart: vdd for the zero-current case, then 0 for the 100 ns ramp
+vdd vdd 0 pwl(0 {vstart} 100n {vdd})
+vcontrol vctrlsrc 0 0.52
+rcontrol vctrlsrc vctrl 1k
 
-.nodeset v(xbiasw.pg)={vdd-0.4} v(xbiasw.ng)=0.3
+* input through 50 ohm, at the centre level once found
+vin vinsrc 0 0.75
+rin vinsrc vin 50
 
-* The start-up node is held low as well, so the start-up circuit also begins from rest.
-.ic v(xbiasz.pg)={vdd} v(xbiasz.ng)=0 v(xbiasz.nr)=0 v(vbnz)=0
-+ v(xbiasz.sd)=0
+* The clock stays low and rst_n asserted, as before a system starts its clock, so no
+* wave runs, col is held at vss and the readout current is steered to vss.
+vclk clksrc 0 0
+rclk clksrc clk 50
+vstop stopsrc 0 0
+rstop stopsrc stop 50
+vrst rstsrc 0 0
+rrst rstsrc rst_n 50
+vrsel rsellow 0 0
+
+xtop vdd 0 vin clk stop rst_n vctrl
++ rsellow rsellow rsellow rsellow rsellow rsellow rsellow rsellow
++ rsellow rsellow rsellow rsellow rsellow rsellow rsellow rsellow
++ rsellow rsellow rsellow rsellow rsellow rsellow rsellow rsellow
++ rsellow rsellow rsellow rsellow rsellow rsellow rsellow rsellow
++ vout held gavel_strobe
+cload vout 0 1p
+
+* Loop nodes start at rest: all at 0 under the ramp, the PMOS gates at the supply in the
+* zero-current case. The start-up node is held low too, so the start-up circuit also
+* begins from rest.
+.ic v(xtop.xbias.pg)={vstart} v(xtop.xbias.ng)=0 v(xtop.xbias.nr)=0 v(xtop.vbn)=0
++ v(xtop.xbias.sd)=0
 
 .control
 set num_threads=1
-save i(vmw) i(vmr) i(vmz)
-op
-let iwork = i(vmw)
+save v(xtop.trunk) v(xtop.vbn) @n.xtop.xbias.xmp4.nsg13_lv_pmos[ids]
+let tstop = 3u
+let tquiet = 1u
+let tend = tstop - 1n
 
-* The loop nodes are held by .ic in the initial operating point rather than by uic.
-* With uic the PSP devices start from inconsistent charges and the loop leaves zero at once.
-tran 0.2n 2u 0 1n
-let tstop = 2u
-let bad_ramp = abs(i(vmr) - op1.iwork) gt 0.05 * op1.iwork
-let bad_zero = abs(i(vmz) - op1.iwork) gt 0.05 * op1.iwork
-let last_ramp = vecmax(time * bad_ramp)
-let last_zero = vecmax(time * bad_zero)
-let ramp_ns = (last_ramp - 100n) * 1e9
-let zero_ns = last_zero * 1e9
+* input level for the centre of the cell span
+* The fallback pseudo-transient steps 10 ns, because at ss_cold the default 100 ns step
+* ends with a timestep too small.
+optran 1 1 1 10n 10u 0
+* The sweep runs downward and takes the falling crossing. Upward from 0.5 V it lost
+* convergence near 0.6 V at fs_cold, and the first point can come from a transient
+* operating point that is off the curve.
+dc vin 1.1 0.5 -0.02
+meas dc vcm when v(xtop.trunk)=0.26 fall=1
+set vcm = "$&vcm"
 
-* A run still outside the band in its last 500 ns has not settled, so it reports the
-* whole run length.
-if ramp_ns lt 0
-  let ramp_ns = 0
+* The settling band of trunk is 2.5 mV, 1% of the input span, because a trunk still
+* moving by more shifts a record by as much as the inl limit. Times count from the
+* start of the run, and a case still outside a band in its last microsecond has not
+* settled, so it reports the whole run length.
+
+* zero-current case
+alter vin dc = $vcm
+tran 5n $&tstop
+let source = abs(@n.xtop.xbias.xmp4.nsg13_lv_pmos[ids])
+meas tran final_current find source at=$&tend
+meas tran final_trunk find v(xtop.trunk) at=$&tend
+let outside = (abs(source - final_current) gt 0.05 * final_current) or (abs(v(xtop.trunk) - final_trunk) gt 2.5e-3)
+let settle = vecmax(time * outside)
+if settle gt tstop - tquiet
+  let settle = tstop
 end
-if last_ramp gt (tstop - 500n)
-  let ramp_ns = tstop * 1e9
-end
-if last_zero gt (tstop - 500n)
-  let zero_ns = tstop * 1e9
-end
-if op1.iwork lt 10u
-  echo "error: the working point carries no current"
-  let ramp_ns = tstop * 1e9
-  let zero_ns = tstop * 1e9
+set zero_ns = "$&settle"
+set zero_current = "$&final_current"
+set zero_trunk = "$&final_trunk"
+
+* supply ramp
+* reset clears the save list, so it is given again.
+alterparam vstart = 0
+reset
+save v(xtop.trunk) v(xtop.vbn) @n.xtop.xbias.xmp4.nsg13_lv_pmos[ids]
+alter vin dc = $vcm
+tran 5n $&tstop
+let source = abs(@n.xtop.xbias.xmp4.nsg13_lv_pmos[ids])
+meas tran final_current find source at=$&tend
+meas tran final_trunk find v(xtop.trunk) at=$&tend
+let outside = (abs(source - final_current) gt 0.05 * final_current) or (abs(v(xtop.trunk) - final_trunk) gt 2.5e-3)
+let settle = vecmax(time * outside)
+if settle gt tstop - tquiet
+  let settle = tstop
 end
 
-let settle_ns = ramp_ns
-if zero_ns gt ramp_ns
-  let settle_ns = zero_ns
+let zero_settle_ns = $zero_ns * 1e9
+let ramp_settle_ns = settle * 1e9
+let settle_ns = ramp_settle_ns
+if zero_settle_ns gt settle_ns
+  let settle_ns = zero_settle_ns
 end
-echo "ramp_settle_ns = $&ramp_ns"
-echo "zero_settle_ns = $&zero_ns"
+let readout_ua = final_current * 1e6
+let case_current_pct = 100 * abs($zero_current - final_current) / final_current
+let case_trunk_mv = 1000 * abs($zero_trunk - final_trunk)
+
+* Both cases must end in the same working point, carrying current.
+if (final_current lt 10u) or (case_current_pct gt 5) or (case_trunk_mv gt 2.5)
+  echo "error: the two cases end in different working points"
+  let settle_ns = tstop * 1e9
+end
+echo "zero_settle_ns = $&zero_settle_ns"
+echo "ramp_settle_ns = $&ramp_settle_ns"
 echo "settle_ns = $&settle_ns"
-let work_ua = op1.iwork * 1e6
-echo "work_ua = $&work_ua"
+echo "readout_ua = $&readout_ua"
+echo "trunk_v = $&final_trunk"
+echo "case_current_pct = $&case_current_pct"
+echo "case_trunk_mv = $&case_trunk_mv"
 .endc
 .end

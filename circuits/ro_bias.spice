@@ -16,8 +16,10 @@ xms2 sd ng vss vss sg13_lv_nmos w=8u l=0.5u ng=2      ; mirrors about 8 uA once 
 xms3 pg sd vss vss sg13_lv_nmos w=2u l=0.5u           ; pulls the PMOS gates down from zero current
 
 * sink bias
-xmp3 vbn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=8      ; 20 uA into the reference diode
-xmn3 vbn vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=4   ; reference diode, 1 uA/um
+* The reference branch also charges the 47 pF on vbn at start-up, and with 20 uA trunk
+* took 770 ns to settle, so it carries 80 uA.
+xmp3 vbn pg vdd vdd sg13_lv_pmos w=320u l=1u ng=32    ; 80 uA, four times xmp2
+xmn3 vbn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=16  ; reference diode, 1 uA/um in 5 um fingers
 
 * readout source
 * While writing, the source current is steered to vss instead of being stopped. A stopped

@@ -164,3 +164,106 @@ Second reading
        19.2 ns.
      - func runs at the shortest high time. A run at the longest high
        time is not made yet and is listed.
+
+First circuit
+-------------
+
+The first whole circuit was read, netlists, decks and records, at all five
+corners on the schematic, and a new user started the project from a clean
+clone. Scratch decks at tt measured the read memory and the first frame of
+the inl bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 12
+     - A read carried 2.4 to 2.5% of the previous read's level at the end
+       of its slot, and the follower drains carried the last read's col
+       level into the next record, so the first frame after start-up read
+       7 mV higher than later ones.
+     - serious
+     - The readout source and its diode are 1:1 (320 um by 0.5 um each),
+       so the mirror gate settles in about a nanosecond. Each cell grounds
+       its follower drain while its segment's group enable is high, so every
+       sample is taken with the drain at vss. Grounding the unselected
+       drains during a read was not taken, because the followers then act
+       as a minimum selector.
+     - readmem at every corner, with the rows read_memory and
+       record_memory (at most 0.2% each); func, droop, inl and pulse write,
+       read every cell and re-arm before the frame that they judge.
+   * - 13
+     - The inl bench judged the first frame after the operating point,
+       which read 17 mV above the next capture against about 24 mV for
+       every later step.
+     - serious
+     - Every level-measuring bench writes, stops, reads every cell and
+       re-arms once before the frame that it judges. inl prints the step of
+       each capture.
+     - inl at every corner.
+   * - 14
+     - The vctrl search started every corner from the tt row of the delay
+       table, so three tries ended at 1.0087 ns at ss.
+     - serious
+     - One search starts from the delay table's row for the run's own
+       condition, told by its supply, temperature and kit parameters, and
+       takes its slope from its own tries after the first.
+     - dltune at every corner (step_tuning).
+   * - 15
+     - func wrote only 0.1 V about the centre and counted a cell wrong
+       only beyond 10% of the swing.
+     - moderate
+     - func writes the span ends and counts a cell wrong beyond 2% of the
+       written swing from the level that the chain's gain and offset
+       predict.
+     - func at every corner.
+   * - 16
+     - startup ran ro_bias with loads that were not the top level's, so
+       vbn's 47 pF decoupling was never charged.
+     - moderate
+     - startup runs the top level and waits for both the readout current
+       and the buffer output.
+     - startup at every corner.
+   * - 17
+     - The README and comments gave figures that no run made (follower
+       length, readout current, inversion coefficient).
+     - moderate
+     - Figures in comments and the README come from named runs.
+     - The README's results table. The datasheet is not written yet and is
+       listed.
+   * - 18
+     - The buffer's sink and its 47 pF decoupling take most of the power
+       and area.
+     - moderate
+     - The decoupling is kept for the bandwidth, not for the noise. Without
+       it the noise changes by under 2% (405 against 402 uV at tt), but bw
+       falls to 307 MHz at ss and 281 MHz at ss_cold, below the
+       specification's 350 MHz, because trunk pulls vbn through the sink's
+       overlap.
+     - The noise and bw runs without the decoupling in the runs outside CI.
+       Power and area per block go into the datasheet, not written yet.
+   * - 19
+     - The main job's plot had two autoscaled axes and hid the chain's gain
+       and offset.
+     - moderate
+     - One input-referred axis, the input as a line and the samples as
+       points.
+     - ``make pulse`` (doc/pulse_tt.png).
+   * - 20
+     - The whole CI run took 55 minutes on 8 cores.
+     - moderate
+     - Benches simulate only what their figure needs. inl takes five
+       captures that read eight cells each. tstep simulates one wave a
+       sample.
+     - The CPU table in the README and CI's own time.
+   * - 21
+     - The same search stood pasted in six decks.
+     - moderate
+     - One definition, benches/vctrl_search.sp, is included by every deck
+       that needs a 1.0 ns step.
+     - dltune, tstep, func, inl, droop and pulse.
