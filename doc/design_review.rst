@@ -241,8 +241,8 @@ the inl bench.
        and area.
      - moderate
      - The decoupling is kept for the bandwidth, not for the noise. Without
-       it the noise changes by under 2% (405 against 402 uV at tt), but bw
-       falls to 307 MHz at ss and 281 MHz at ss_cold, below the
+       it the noise changes by under 3% (388 against 381 uV at tt), but bw
+       falls to 310 MHz at ss and 289 MHz at ss_cold, below the
        specification's 350 MHz, because trunk pulls vbn through the sink's
        overlap.
      - The noise and bw runs without the decoupling in the runs outside CI.
@@ -258,8 +258,9 @@ the inl bench.
      - The whole CI run took 55 minutes on 8 cores.
      - moderate
      - Benches simulate only what their figure needs. inl takes five
-       captures that read eight cells each. tstep simulates one wave a
-       sample.
+       captures that read eight cells each. tstep measures a sample as it
+       is when its mean step lies within 2% of 1.0 ns, so most samples need
+       one wave. inl still takes 20 to 27 minutes a corner, which is listed.
      - The CPU table in the README and CI's own time.
    * - 21
      - The same search stood pasted in six decks.

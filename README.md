@@ -4,6 +4,8 @@ gavel-strobe is a 32-cell switched-capacitor waveform memory that samples at 1 G
 
 An NMOS source follower drives a short trunk. The trunk feeds four segments of eight cells, and a group switch joins a segment to the trunk only while its cells are written, so the buffer never sees the switches of the other 24 cells. This is what lets every cell carry 200 fF, for low kT/C noise, and still track at more than 350 MHz. A current-starved delay line, launched once per frame by the clock, opens the cells' switches 1.0 ns apart. After a stop the frozen record is read one cell at a time through a PMOS follower in each cell onto one shared column line.
 
+The cell array is drawn (`layout/sc_array.py`, described in `layout/README.md`) and every row of the whole circuit runs on its extracted netlist.
+
 ```
 vin ──[sf_buffer]── trunk ─┬─[G0]─ seg0 ─ cells 0..7   ─┐
         ▲ vbn              ├─[G1]─ seg1 ─ cells 8..15  ─┤
@@ -41,17 +43,18 @@ The project adds four rows of its own: held_timing (held 63 to 125 ns after the 
 
 ![pulse capture](doc/pulse_tt.png)
 
-The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, from `make pulse` (schematic, tt).
+The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, referred to the input through the chain's gain and offset found in the same run, from `make pulse` at tt (sc_array extracted, the other blocks schematic).
 
 ## Use
 
-Required tools: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+Required tools: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys, KLayout with its Python module (`$PYTHON_EXE`, which makes the kit's PCells for the layout), Magic, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine (each installs the Python packages of `requirements.txt` first):
 
 | Command | What it does |
 |---|---|
 | `make pulse` | Simulates the whole circuit at tt capturing a 200 mV, 10 ns pulse with 1 ns edges, prints the 32 read-back samples and plots them to `doc/pulse_tt.png` |
+| `make layout` | Draws sc_array into `build/layout/sc_array.gds` |
 | `make check` | Builds everything, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
 `.ci/run` runs `make check` after installing what it needs.
@@ -62,9 +65,9 @@ The clock runs at 31.25 MHz, so one frame lasts 32 ns. Its high time must lie be
 
 A rising `stop` is captured on its own edge and resolved by one flip-flop on the falling clock edge, which leaves half a period for metastability to settle. The launch gate then blocks the next rising edge. The record is the wave launched at the last passed edge, which lies between 16 ns before and 16 ns after the stop, so cell 0 samples between about 10 ns before and 22 ns after the stop. `held` rises three clock periods after the first blocked edge. Cell i is then read by raising `rsel` i for 15 ns into 1 pF on `vout`. A low `rst_n` clears `held` and the captured stop and returns the memory to writing.
 
-While no cell is selected, col drifts up toward vdd, and a read that follows such a pause comes out high: by 11 mV at 28 ns after held in the droop bench (schematic, tt, 125 C). A read of any cell just before the reads that matter avoids it, and the droop bench does so.
+A read does not depend on what was read before it. The readout source and its diode are a 1:1 pair, so the source's gate settles within a slot, and each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. In readmem a read moves by at most 0.061% of the previous read's level (ss_cold) and a record's first read by at most 0.046% of the previous record's last read (fs_cold). The first read after held, 10 ns after it, settles like any other. Every bench that judges levels still writes, stops, reads every cell and re-arms once before the frame that it judges, as the memory runs in a system.
 
-The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by a secant search from the delay table, one wave a try.
+The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates one wave a try, at most three.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -86,9 +89,10 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 | rtl | `wctl.sv`, its Yosys script and the writer of its transistor-level netlist |
 | benches | one ngspice deck a bench, and the scripts that turn a deck's records into figures |
 | tables | gm/ID, on-resistance, leakage and delay tables with their generators |
-| signoff | the configuration, the copied locked limits, and `pending` |
+| layout | `sc_array.py`, the gdstk script of the drawn array, and its notes |
+| signoff | the configurations of the whole circuit and the drawn array, the copied locked limits, and `pending` |
 | tests | tests of the measurement code and the netlist writer, with their cases |
-| doc | design review, design failures, plots |
+| doc | design review, design failures, runs outside CI, plots |
 
 ## CPU time
 
