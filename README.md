@@ -4,7 +4,7 @@ gavel-strobe is a 32-cell switched-capacitor waveform memory that samples at 1 G
 
 An NMOS source follower drives a short trunk. The trunk feeds four segments of eight cells, and a group switch joins a segment to the trunk only while its cells are written, so the buffer never sees the switches of the other 24 cells. This is what lets every cell carry 200 fF, for low kT/C noise, and still track at more than 350 MHz. A current-starved delay line, launched once per frame by the clock, opens the cells' switches 1.0 ns apart. After a stop the frozen record is read one cell at a time through a PMOS follower in each cell onto one shared column line.
 
-The cell array is drawn (`layout/sc_array.py`, described in `layout/README.md`) and every row of the whole circuit runs on its extracted netlist.
+The cell array is drawn (`layout/sc_array.py`, described in the notes of the layout folder) and every row of the whole circuit runs on its extracted netlist.
 
 ```
 vin ──[sf_buffer]── trunk ─┬─[G0]─ seg0 ─ cells 0..7   ─┐
@@ -20,26 +20,27 @@ clk, stop, rst_n ─[wctl]─ start ─[delay_line]┘ (vctrl)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with the kit's models by the bench named in the Run column, through `signoff run signoff/gavel_strobe.toml`. The droop and inl figures come from `signoff sim signoff/gavel_strobe.toml droop` and `... inl` at all corners, made after the last change to those decks. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C.
+Every figure below comes from the whole `signoff run` of both configurations on a clean clone, with sc_array simulated from its extracted layout and every other block from its schematic, in ngspice with the kit's models. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C.
 
 | Row | Limit | Worst | At | Range | Run | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 cells | 0 | tt | | func | met |
-| function | 0 cells | 0 | all | 0 | func | met |
-| power | at most 10 mW | 4.18 mW | tt | | func | met |
-| bandwidth | at least 350 MHz | 449 MHz | ss | 449 to 1396 | bw | met |
-| inl | at most 1% | 4.52% | fs_cold | 2.56 to 4.52 | inl | missed at every corner |
-| noise | at most 500 uV rms | 345 uV | ff | 316 to 345 | noise (estimate from .noise) | met |
-| droop | at most 10 mV | 6.04 mV | ff | 3.80 to 6.04 | droop | met |
-| step_mismatch | at most 30 ps rms | 17.4 ps | tt, 30 samples | 9.0 to 17.4 | tstep | met |
-| step_tuning | 0.995 to 1.005 ns | 1.0087 ns | ss | 0.9984 to 1.0087 | dltune | missed at ss |
-| startup | at most 1000 ns | 115 ns | ss_cold | 54 to 115 | startup | met |
+| function | 0 cells | 0 | all | worst cell 0.21 to 0.80% of the swing, against 2% | func | met |
+| power | at most 10 mW | 4.43 mW | tt | | func | met |
+| bandwidth | at least 350 MHz | 440 MHz | ss | 440 to 1362 | bw | met |
+| inl | at most 1% | 1.49% | ss | 0.127 to 1.49 | inl | missed at ss, met at the others |
+| noise | at most 500 uV rms | 391 uV | ff | 355 to 391 | noise (estimate from .noise) | met |
+| droop | at most 10 mV | 4.47 mV | ff | 2.00 to 4.47 | droop | met |
+| step_mismatch | at most 30 ps rms | 17.2 ps | tt, 30 samples | | tstep | met |
+| step_tuning | 0.995 to 1.005 ns | 0.9983 ns | tt | 0.9983 to 0.9996 | dltune | met |
+| startup | at most 1000 ns | 331 ns | ss | 294 to 331 at tt, ss and ff | startup | no value at ss_cold and fs_cold |
+| array_droop | at most 10 mV | 6.88 mV | ff | 3.39 to 6.88 | array_hold (sc_array alone) | met |
 | model_agreement | at most 1 mV rms | | | | model | not built |
 | logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | | | | wctl_bench, wctl_reset, wctl_flow | not built |
-| bandwidth_stretch | at least 500 MHz | 449 MHz | ss | 449 to 1396 | bw | missed (stretch) |
+| bandwidth_stretch | at least 500 MHz | 440 MHz | ss | 440 to 1362 | bw | missed (stretch) |
 | dynamic_range | at least 60 dB | | | | model | not built (stretch) |
 
-The project adds four rows of its own: held_timing (held 63 to 125 ns after the stop in func, 119.1 to 119.4 ns), join_order and group_order (every join edge after the sampling edge of its tap in dltune, at least 32.5 ps and 161 ps), and launch_gate (no failed case of 11 in wctl_phase at any corner). All four are met. Rows not met, and parts not built, are listed in `signoff/pending`.
+The project adds rows of its own, all met: read_memory and record_memory (readmem, a read's change per volt of the previous read and of the previous record's last read, at most 0.2%: at most 0.061% and 0.046%, at ss_cold and at fs_cold), held_timing (held 63 to 125 ns after the stop in func, 119.1 to 119.4 ns), join_order and group_order (every join edge after the sampling edge of its tap, over two waves in flight in dltune, at least 32.6 ps and 183 ps), and launch_gate (no failed case of 11 in wctl_phase at any corner). The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling) are kept in the document Runs outside CI, in doc/
 
 ![pulse capture](doc/pulse_tt.png)
 
@@ -96,17 +97,18 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 
 ## CPU time
 
-CPU seconds of one run at tt, each ngspice run on one thread, read from the runs that made the results above:
+Wall seconds of one ngspice run, each on one thread, from the clean-clone run that made the results above, with eight runs sharing the eight cores:
 
-| Run | CPU at tt |
-|---|---|
-| func | 580 s |
-| inl | about 1200 s |
-| droop | 554 s |
-| tstep, one sample (30 are run) | 70 to 150 s |
-| dltune | 38 s |
-| wctl_phase | 106 s |
-| bw, noise, startup | under 5 s each |
-| planted fault (func at tt) | 512 s of wall time |
+| Run | One run | Runs |
+|---|---|---|
+| inl | 1417 to 1738 s | 5 |
+| func | 871 to 1099 s | 5, and once more for the planted fault |
+| droop | 707 to 803 s | 5 |
+| startup | 141 to 671 s | 5 |
+| dltune | 175 to 284 s | 5 |
+| tstep, one sample | 64 to 173 s | 30 |
+| wctl_phase | 125 to 140 s | 5 |
+| readmem | 60 to 77 s | 5 |
+| bw, noise | under 25 s | 5 each |
 
-The whole `signoff run` took 55 minutes of wall time and 292 CPU minutes on 8 cores, while inl was still cut off at 30 minutes a corner, so a run with inl finishing takes longer. That is more than the 30 minutes aimed at, because inl and the 30 step-mismatch samples dominate, and it is listed in `signoff/pending`.
+The spec check of the whole circuit took 55 minutes on 8 cores, so CI takes about an hour, twice the 30 minutes aimed at. inl is the longest run, because each of its five captures must write, stop, read and re-arm the whole circuit after a full lead-in record. This is listed in `signoff/pending`.
