@@ -38,7 +38,7 @@ rstop stopsrc stop 50
 vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} {trearm} {vdd} {trearm + 0.2n} 0 {trearm + 2.2n} 0 {trearm + 2.4n} {vdd})
 rrst rstsrc rst_n 50
 
-* lead-in read in cell order
+* warm-up read in cell order
 * measured cells read right after held and again 500 ns after the stop, others in between
 * a bottom cell is read just before each block of measured reads, so that col comes
 * from the same level both times, never from its idle level near vdd
@@ -153,7 +153,7 @@ set tedge1 = "$&tedge1"
 set latency = "$&latency"
 
 * judged frame: segments 0 and 3 at the bottom, 1 at the top, 2 mixed in pairs, the
-* lead-in frame at the centre
+* warm-up frame at the centre
 * every level change starts just after the cell before it has sampled
 compose change values -1 8 16 18 20 22 24
 compose after values 0 1 0 1 0 1 0

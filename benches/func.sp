@@ -36,7 +36,7 @@ rstop stopsrc stop 50
 vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} {trearm} {vdd} {trearm + 0.2n} 0 {trearm + 2.2n} 0 {trearm + 2.4n} {vdd})
 rrst rstsrc rst_n 50
 
-* lead-in read in cell order, then the judged read: a low cell before every high cell,
+* warm-up read in cell order, then the judged read: a low cell before every high cell,
 * guards last
 vrsel0 rselsrc0 0 pwl(0 0 {tlead + 0*tslot} 0 {tlead + 0*tslot + 0.3n} {vdd} {tlead + 0*tslot + 14.4n} {vdd} {tlead + 0*tslot + 14.7n} 0 {tread + 1*tslot} 0 {tread + 1*tslot + 0.3n} {vdd} {tread + 1*tslot + 14.4n} {vdd} {tread + 1*tslot + 14.7n} 0)
 rrsel0 rselsrc0 rsel0 100
@@ -153,7 +153,7 @@ set tedge1 = "$&tedge1"
 set latency = "$&latency"
 
 * two frames of opposite pattern on a 1 ns grid from cell 0 of the first judged wave,
-* the span ends in every segment, the lead-in frame at the bottom
+* the span ends in every segment, the discarded frame at the bottom
 * Each level change starts just after the cell before it has sampled. That cell and the
 * next are guards, so every judged cell settles for about 2.5 ns, 5.5 time constants
 * at 350 MHz. With one guard the next cell read 2.1% of the swing off at ss.

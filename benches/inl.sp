@@ -41,7 +41,7 @@ vrst rstlead 0 pwl(0 0 2n 0 2.2n {vdd})
 vrearm rstsrc rstlead pulse(0 {-vdd} {trearm} {tedge} {tedge} 2n {tcapture})
 rrst rstsrc rst_n 50
 
-* every cell read once in the lead-in, then in each capture a read of cell 2 that brings
+* every cell read once in the discarded record, then in each capture a read of cell 2 that brings
 * col down from its idle level and the measured cells in order
 vrsel0 rsellead0 0 pulse(0 {vdd} {tlead + 0*tslot} 0.3n 0.3n 14.1n 1)
 vrselcapture0 rselsrc0 rsellead0 pulse(0 {vdd} {tcapture0 + tread + 1*tslot} 0.3n 0.3n 14.1n {tcapture})
@@ -162,7 +162,7 @@ let latency = tsample0 - tedge1
 set tedge1 = "$&tedge1"
 set latency = "$&latency"
 
-* ramp from cell 0 of the first capture to cell 31 of the last, the lead-in at the bottom
+* ramp from cell 0 of the first capture to cell 31 of the last, the discarded record at the bottom
 let launch = $tedge1 - tfirst + tcapture0
 let ramp_start = launch + $latency
 let ramp_end = launch + $latency + (captures - 1) * tcapture + 31e-9

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from records import RecordError, read_table
 
-# cells that sample within 2 ns of a level change in the lead-in frames
+# cells that sample within 2 ns of a level change in the warm-up frames
 SETTLING = {8, 9, 16, 17, 24, 25}
 
 
@@ -18,7 +18,7 @@ def chain_fit(inputs, reads):
     mean_read = sum(reads) / len(reads)
     spread = sum((x - mean_input) ** 2 for x in inputs)
     if spread < 1e-6:
-        raise RecordError("the lead-in inputs do not span two levels")
+        raise RecordError("the warm-up inputs do not span two levels")
     gain = sum((x - mean_input) * (y - mean_read) for x, y in zip(inputs, reads)) / spread
     if gain <= 0:
         raise RecordError(f"chain gain {gain:.4g} is not positive")

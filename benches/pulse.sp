@@ -146,7 +146,7 @@ let latency = tsample0 - tedge1
 set tedge1 = "$&tedge1"
 set latency = "$&latency"
 
-* two lead-in frames: segments 0 and 2 at the pulse's base, 1 and 3 at its top, for
+* two warm-up frames: segments 0 and 2 at the pulse's base, 1 and 3 at its top, for
 * the chain's gain and offset
 * pulse from cell 8 of the second judged frame
 let lead = $tedge1 + $latency

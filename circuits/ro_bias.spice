@@ -22,14 +22,16 @@ xmp3 vbn pg vdd vdd sg13_lv_pmos w=320u l=1u ng=32    ; 80 uA, four times xmp2
 xmn3 vbn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=16  ; reference diode, 1 uA/um in 5 um fingers
 
 * readout source
+* An 8:1 source on a 20 uA diode put about 4 pF on pr, whose 30 ns recovery carried 2.7% of
+* each read into the next. The 1:1 pair costs 140 uA more.
 * While writing, the source current is steered to vss instead of being stopped. A stopped
 * source falls into triode, and its channel charge kicks the gate when held rises.
 xinvp heldb held vdd vdd sg13_lv_pmos w=2u l=0.13u    ; drives the switch gates in a few ns
 xinvn heldb held vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates in a few ns
-xmn4 pr ng vss vss sg13_lv_nmos w=120u l=0.5u ng=24   ; 8 times xmn4's old 20 uA, narrower than 8 xmn1 for DIBL
+xmn4 pr ng vss vss sg13_lv_nmos w=120u l=0.5u ng=24   ; readout current, about 180 uA at tt in startup; under 8 xmn1 for DIBL
 xmp5 pr pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; own diode keeps col steps off the loop
-xmp4 src pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 1:1 with xmp5
-xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, scaled with xmp4
+xmp4 src pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 1:1, so pr settles within a read slot
+xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, wide for headroom at the top of the span
 xmdump vss held src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; matches xmsw
 xmpd col heldb vss vss sg13_lv_nmos w=2u l=0.13u      ; holds col at vss while writing
 

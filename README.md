@@ -111,4 +111,4 @@ Wall seconds of one ngspice run, each on one thread, from the clean-clone run th
 | readmem | 60 to 77 s | 5 |
 | bw, noise | under 25 s | 5 each |
 
-The spec check of the whole circuit took 55 minutes on 8 cores and the planted fault another 16, so the whole of CI took 74 minutes, more than twice the 30 minutes aimed at. inl is the longest run, because each of its five captures must write, stop, read and re-arm the whole circuit after a full lead-in record. This is listed in `signoff/pending`.
+The spec check of the whole circuit took 55 minutes on 8 cores and the planted fault another 16, so the whole of CI took 74 minutes, more than twice the 30 minutes aimed at. inl is the longest run, because each of its five captures must write, stop, read and re-arm the whole circuit after a full warm-up record. This is listed in `signoff/pending`.
