@@ -40,7 +40,7 @@ xarray vdd 0 trunk
 
 .control
 set num_threads=1
-save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g1 g2 g3 last
+save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 last
 set vctrl_source = vcontrol
 set vctrl_first = s0
 set vctrl_final = s31
@@ -97,6 +97,26 @@ foreach wave 1 2
     end
     let group_$wave = min(group_$wave, tjoin - tsample)
   end
+
+  * each segment joined from before its first cell tracks until after its last cell samples
+  let segment_$wave = 1
+  foreach g 0 1 2 3
+    let first = 8 * $g
+    let last = 8 * $g + 7
+    let tjoin = -1
+    let tleave = -1
+    let ttrack = -1
+    let tsample = -1
+    meas tran tjoin when v(g$g)=$&half rise=$wave
+    meas tran tleave when v(g$g)=$&half fall=$wave
+    meas tran ttrack when v(s$&first)=$&half rise=$wave
+    meas tran tsample when v(s$&last)=$&half fall=$wave
+    if tjoin lt 0 or tleave lt 0 or ttrack lt 0 or tsample lt 0
+      echo "wave $wave, segment $g: missing edge"
+      quit 1
+    end
+    let segment_$wave = min(segment_$wave, min(ttrack - tjoin, tleave - tsample))
+  end
 end
 
 let step_ns = step_1 * 1e9
@@ -105,12 +125,14 @@ let join_margin_ps = min(margin_1, margin_2) * 1e12
 let group_margin_ps = min(group_1, group_2) * 1e12
 let join_margin2_ps = margin_2 * 1e12
 let group_margin2_ps = group_2 * 1e12
+let segment_margin_ps = min(segment_1, segment_2) * 1e12
 echo "step_ns = $&step_ns"
 echo "step2_ns = $&step2_ns"
 echo "join_margin_ps = $&join_margin_ps"
 echo "group_margin_ps = $&group_margin_ps"
 echo "join_margin2_ps = $&join_margin2_ps"
 echo "group_margin2_ps = $&group_margin2_ps"
+echo "segment_margin_ps = $&segment_margin_ps"
 echo "vctrl_v = $vctrl_v"
 echo "vctrl_tries = $vctrl_tries"
 .endc

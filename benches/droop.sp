@@ -1,6 +1,10 @@
 gavel-strobe droop: held cells at both ends of the span, 500 ns after the stop
 .include ../circuits/gavel_strobe.spice
 
+* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in 60% of its time.
+* The timing benches keep the tighter setting.
+.option reltol=3e-4
+
 .param tclk = 32n
 .param thigh = 12.8n
 .param tedge = 0.2n
@@ -175,7 +179,7 @@ let pattern[30] = 2e-6
 let pattern[31] = $vbottom
 alter @vin[pwl] = pattern
 
-tran 0.5n 1230n
+tran 0.5n 1230n 0 5n
 meas tran theld when v(held)=$&half rise=2
 echo "vctrl_v = $vctrl_v"
 echo "cell hold_after_sample hold_before_held first_read second_read" > droop_cells.txt

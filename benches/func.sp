@@ -1,6 +1,10 @@
 gavel-strobe func: two frames, a stop at an awkward phase, every cell read back
 .include ../circuits/gavel_strobe.spice
 
+* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in 60% of its time.
+* The timing benches keep the tighter setting.
+.option reltol=3e-4
+
 .param tclk = 32n
 .param thigh = 12.8n
 .param tedge = 0.2n
@@ -177,7 +181,7 @@ let pattern[59] = $vlow
 alter @vin[pwl] = pattern
 
 * write, stop, hold and read
-tran 0.5n 1302n
+tran 0.5n 1302n 0 5n
 meas tran theld when v(held)=$&half rise=2
 meas tran tfirst3 when v(xtop.s0)=$&half fall=3
 meas tran tlast3 when v(xtop.s31)=$&half fall=3

@@ -1,6 +1,10 @@
 gavel-strobe inl: captures along a slow input ramp, endpoint fit of each cell
 .include ../circuits/gavel_strobe.spice
 
+* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in 60% of its time.
+* The timing benches keep the tighter setting.
+.option reltol=3e-4
+
 .param tclk = 32n
 .param thigh = 12.8n
 .param tedge = 0.2n
@@ -169,7 +173,7 @@ let ramp_end = launch + $latency + (captures - 1) * tcapture + 31e-9
 alter @vin[pwl] = [ 0 $vbottom $&ramp_start $vbottom $&ramp_end $vtop 4e-6 $vtop ]
 
 let tstop = tcapture0 + captures * tcapture - 16e-9
-tran 0.5n $&tstop
+tran 0.5n $&tstop 0 5n
 echo "vctrl_v = $vctrl_v"
 compose cells values 0 4 9 13 18 22 27 31
 echo "capture cell input read source_vsd" > inl_points.txt

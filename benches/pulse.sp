@@ -1,6 +1,10 @@
 gavel-strobe pulse: a 200 mV, 10 ns pulse with 1 ns edges captured and read back
 .include ../circuits/gavel_strobe.spice
 
+* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in 60% of its time.
+* The timing benches keep the tighter setting.
+.option reltol=3e-4
+
 .param tclk = 32n
 .param thigh = 12.8n
 .param tedge = 0.2n
@@ -179,7 +183,7 @@ let pattern[42] = 2e-6
 let pattern[43] = $vlow
 alter @vin[pwl] = pattern
 
-tran 0.5n 1334n
+tran 0.5n 1334n 0 5n
 echo "vctrl_v = $vctrl_v"
 echo "record cell time input read" > pulse_reads.txt
 let record = 0

@@ -1,11 +1,19 @@
 gavel-strobe startup: whole circuit from a supply ramp and from a zero-current bias loop
 .include ../circuits/gavel_strobe.spice
 
+* The follower-select node of every cell floats at the operating point, where every group
+* enable is low and so is its park switch. Without a shunt the zero-current operating point
+* at fs_cold can fail and fall back to a pseudo-transient, which ignores .ic.
+.option rshunt=1e12
+
 .param vstart = {vdd}
 .csparam supply = {vdd}
 
 * supply from vstart: vdd for the zero-current case, then 0 for the 100 ns ramp
-vdd vdd 0 pwl(0 {vstart} 100n {vdd})
+* The dc value repeats the level at time zero. Source stepping in a dc sweep scales only
+* sources with a dc value, so with the pwl alone the supply stayed at full level while the
+* inputs ramped, and the pseudo-transient that followed failed at ss_cold and fs_cold.
+vdd vdd 0 dc {vstart} pwl(0 {vstart} 100n {vdd})
 vcontrol vctrlsrc 0 0.52
 rcontrol vctrlsrc vctrl 1k
 
@@ -39,7 +47,7 @@ cload vout 0 1p
 
 .control
 set num_threads=1
-save v(xtop.trunk) v(xtop.vbn) @n.xtop.xbias.xmp4.nsg13_lv_pmos[ids]
+save v(xtop.trunk) v(xtop.vbn) v(xtop.xbias.pg) @n.xtop.xbias.xmp4.nsg13_lv_pmos[ids]
 let tstop = 3u
 let tquiet = 1u
 let tend = tstop - 1n
@@ -52,8 +60,17 @@ optran 1 1 1 10n 10u 0
 * convergence near 0.6 V at fs_cold, and the first point can come from a transient
 * operating point that is off the curve.
 dc vin 1.1 0.5 -0.02
+let vcm = -1
 meas dc vcm when v(xtop.trunk)=0.26 fall=1
+if vcm lt 0
+  echo "error: the level sweep never brings trunk to 0.26 V"
+  quit 1
+end
 set vcm = "$&vcm"
+
+* A pseudo-transient operating point would let the loop start before time zero, so from
+* here on the fallback is off (step 0) and only a true operating point holds the .ic.
+optran 1 1 1 0 10u 0
 
 * The settling band of trunk is 2.5 mV, 1% of the input span, because a trunk still
 * moving by more shifts a record by as much as the inl limit. Times count from the
@@ -71,6 +88,14 @@ let settle = vecmax(time * outside)
 if settle gt tstop - tquiet
   let settle = tstop
 end
+* The PMOS gates must start at the supply as set by .ic. Leakage alone starts the readout
+* current at 2.4% of its final value at ff, 125 C and 1.08 V, so that is printed, not judged.
+let zero_start_pct = 100 * source[0] / final_current
+if abs(v(xtop.xbias.pg)[0] - supply) gt 10m
+  echo "error: the zero-current case does not start from the .ic state"
+  let settle = tstop
+end
+set zero_start_pct = "$&zero_start_pct"
 set zero_ns = "$&settle"
 set zero_current = "$&final_current"
 set zero_trunk = "$&final_trunk"
@@ -113,5 +138,6 @@ echo "readout_ua = $&readout_ua"
 echo "trunk_v = $&final_trunk"
 echo "case_current_pct = $&case_current_pct"
 echo "case_trunk_mv = $&case_trunk_mv"
+echo "zero_start_pct = $zero_start_pct"
 .endc
 .end

@@ -11,6 +11,10 @@ vdd vdd 0 {vdd}
 * converge without a shunt on it.
 .option rshunt=1e12
 
+* The spread of the steps comes within 0.01 ps of a run at reltol 1e-4 (sample 1 at tt)
+* in 70% of its time. The mean step moves by 0.1%, and dltune judges that at 1e-4.
+.option reltol=3e-4
+
 * control voltage
 vcontrol vctrl_source 0 0
 rcontrol vctrl_source vctrl 1k

@@ -42,9 +42,15 @@ corner against the other extreme of the passives.
      - 0.99957 ns, 0.99853 ns
      - 0.99933 ns, 0.99730 ns
      - 0.99827 ns, 0.99552 ns (tt)
+   * - startup, settle_ns
+     - 230 ns
+     - 305 ns
+     - 320 ns
+     - 370 ns (ss_cold)
 
 The ff run at 125 C and 1.08 V used ``--corner ff --at temp=125 --at
-vdd=1.08``. startup and droop have not been run at the crossings.
+vdd=1.08``. The startup runs were made with the 32 um follower, the
+others before it.
 
 Step mismatch at ss_cold
 ------------------------

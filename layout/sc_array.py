@@ -40,9 +40,10 @@ TRUNK_TRACK = (-10.0, -9.5)
 # sampling switch, follower, select and park origins in the cell
 SAMPLE_AT = (2.8, 5.4)
 FOLLOW_AT = (6.0, 5.4)
-NTAP_AT = (8.95, 6.0)
-SELECT_AT = (10.6, 5.4)
-PARK_AT = (12.0, 5.4)
+FOLLOW_FINGERS = 8
+NTAP_AT = (11.0, 6.0)
+SELECT_AT = (12.65, 5.4)
+PARK_AT = (14.05, 5.4)
 CAP_AT = (2.5, 0.9)
 HOLD_AT = (3.59, 13.61)
 HOLD_BUS = 10.8
@@ -153,14 +154,16 @@ def draw_cell(devices):
     place("follow", FOLLOW_AT)
     place("ntap", NTAP_AT)
     box(cell, NWELL, fx - 0.31, fy - 0.31, NTAP_AT[0] + 1.24, fy + 4.31)
-    poly_contact(cell, fx + 0.34, fy + 4.18, fx + 2.0, fy + 4.48, [fx + 1.17])
+    sources = [fx + 0.15 + 1.02 * k for k in range(FOLLOW_FINGERS // 2 + 1)]
+    drains = [x + 0.51 for x in sources[:-1]]
+    poly_contact(cell, fx + 0.34, fy + 4.18, fx + 0.51 * FOLLOW_FINGERS - 0.04, fy + 4.48, sources[1:-1:2])
     box(cell, METAL1, fx + 1.09, fy + 4.2, fx + 1.25, HOLD_BUS + 0.15)
-    for x in (fx + 0.15, fx + 1.17, fx + 2.19):
+    for x in sources:
         box(cell, METAL1, x - 0.08, COL_TRACK[0] + 0.15, x + 0.08, fy)
         via1(cell, x, sum(COL_TRACK) / 2)
     box(cell, METAL1, NTAP_AT[0] + 0.35, COL_TRACK[0] + 0.15, NTAP_AT[0] + 0.65, NTAP_AT[1] + 0.1)
     via1(cell, NTAP_AT[0] + 0.5, sum(COL_TRACK) / 2)
-    for x in (fx + 0.66, fx + 1.68):
+    for x in drains:
         via1(cell, x, fy + 0.545)
     box(cell, METAL2, fx + 0.45, fy + 0.35, SELECT_AT[0] + 0.85, fy + 0.74)
 
@@ -234,7 +237,7 @@ def draw_group_switch(devices, name):
 def draw_array(folder):
     devices = {
         "sample": pcell("nmos", "sample", folder, w="3.5u", l="0.26u", ng="2"),
-        "follow": pcell("pmos", "follow", folder, w="16u", l="0.13u", ng="4"),
+        "follow": pcell("pmos", "follow", folder, w="32u", l="0.13u", ng=str(FOLLOW_FINGERS)),
         "select": pcell("nmos", "select", folder, w="2u", l="0.13u", ng="1"),
         "park": pcell("nmos", "park", folder, w="0.5u", l="0.13u", ng="1"),
         "group": pcell("nmos", "group", folder, w="52u", l="0.26u", ng="8"),

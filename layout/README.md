@@ -11,7 +11,7 @@ The plot shows the left dummy, cells 0 to 5 and group switch 0. It was made by `
 Every cell is one instance of the same cell, placed at a pitch of 17.0 um in one orientation. The 200 fF cap_cmim lies over the devices. Its Metal5 plate is on vss and runs unbroken along the row, so the TopMetal1 top plate (hold) sees only vss below it. The devices and their wiring lie under the plate:
 
 - the sampling switch, with hold on its middle diffusion and seg on the outer two,
-- the follower in an n-well of its own, tied to col by an ntap,
+- the follower (eight fingers of 4 um) in an n-well of its own, tied to col by an ntap, with its four drains strapped in Metal2 to the select switch,
 - the select and park switches, their drains joined below them,
 - two substrate ties on the vss rail.
 
@@ -58,25 +58,25 @@ Wiring capacitance of the extracted array (`signoff extract signoff/sc_array.tom
 
 | Net | Wiring |
 |---|---|
-| hold, each cell | 6.6 fF |
+| hold, each cell | 7.7 fF |
 | seg1, seg2 | 51.5 fF |
 | seg0, seg3 (with a dummy) | 57.2 fF |
 | trunk | 67.7 fF |
-| col | 265.8 fF |
-| g0 to g3 | 38.1 fF |
+| col | 349.3 fF |
+| g0 to g3 | 38.6 fF |
 
 ## Sign-off
 
-`signoff run signoff/sc_array.toml -j 2` passed every check of the drawn block on the drawing above: DRC with no marker (163 s), LVS matched (3 s), extraction (3 s), and array_droop at every corner (array_hold, 454 s for the five corners on two cores, about 2 CPU minutes a corner). The whole run took 7.8 minutes. The planted fault `tests/faults/cap_width_typo.patch` is caught by LVS.
+`signoff run signoff/sc_array.toml -j 1` passed every check of the drawn block on the drawing above: DRC with no marker (22 s), LVS matched with 174 devices and 72 ports (3 s), extraction (3 s), and array_droop at every corner (array_hold, 997 s for the five corners on one core). The planted fault `tests/faults/cap_width_typo.patch` is caught by LVS, which finds every capacitor at 126.5 um² against 132.25 um² in the schematic.
 
 array_hold writes every cell with the strobes and group enables of the delay line (70 ps and 150 ps edges, through 500 and 300 Ohm) and the input through 30 Ohm, and holds col at vss as while writing. Cells are written in blocks of four at the bottom (0.15 V) and the top (0.36 V) of the span. droop_mv is the largest change of a hold node from 0.5 ns to 500 ns after its strobe falls. Every corner runs at 125 C.
 
 | Corner | droop_mv (extracted) | Worst cell |
 |---|---|---|
-| tt | 4.71 | 26 |
-| ss | 3.39 | 26 |
-| ff | 6.88 | 26 |
-| ss_cold | 3.39 | 26 |
-| fs_cold | 5.13 | 26 |
+| tt | 4.81 | 26 |
+| ss | 3.57 | 26 |
+| ff | 6.60 | 26 |
+| ss_cold | 3.57 | 26 |
+| fs_cold | 5.07 | 26 |
 
-The limit is the specification's 10 mV. ss and ss_cold give the same figure, since both run at 1.08 V and 125 C. The worst cell is held at the top of the span in a segment left at the bottom. About a quarter of its droop comes within a nanosecond of the group switch's turn-off, which pulls the floating segment below vss, and the rest is leakage of its sampling switch toward the segment over the 500 ns (a scratch run at ff with the hold and segment traced). The schematic, without wiring, reads 4.11 mV at tt and 5.50 mV at ff (`signoff sim signoff/sc_array.toml array_hold --schematic`).
+The limit is the specification's 10 mV. ss and ss_cold give the same figure, since both run at 1.08 V and 125 C. The worst cell is held at the top of the span in a segment left at the bottom. About a quarter of its droop comes within a nanosecond of the group switch's turn-off, which pulls the floating segment below vss, and the rest is leakage of its sampling switch toward the segment over the 500 ns (a scratch run at ff on the drawing with the 16 um follower, with the hold and segment traced). The schematic, without wiring, reads 3.73 mV at tt and 5.25 mV at ff (`signoff sim signoff/sc_array.toml array_hold --schematic`).
