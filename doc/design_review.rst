@@ -88,8 +88,8 @@ Findings
        and length mismatch adds about 11 ps a step at 0.13 um.
      - moderate
      - 18 ps a step at tt, starving devices at least 0.5 um long.
-     - tstep with 30 samples at tt. The ss_cold mismatch run is not made
-       yet and is listed.
+     - tstep with 30 samples at tt. The same run at ss_cold, outside CI,
+       gives 22.8 ps for the worst sample.
    * - 9
      - CI time did not add up with several searches of several transients
        and faults at every corner.
@@ -109,7 +109,7 @@ Findings
        and adds its gate to the hold node.
      - moderate
      - ro_bias holds col at vss and its source off while held is low.
-       The inl bench captures nine records along a slow ramp instead of
+       The inl bench captures five records along a slow ramp instead of
        reading while writing.
      - bw (col at vss as in writing); inl.
 
@@ -260,7 +260,11 @@ the inl bench.
      - Benches simulate only what their figure needs. inl takes five
        captures that read eight cells each. tstep measures a sample as it
        is when its mean step lies within 2% of 1.0 ns, so most samples need
-       one wave. inl still takes 20 to 27 minutes a corner, which is listed.
+       one wave. The level benches and tstep run at reltol 3e-4, and the
+       level benches let the step grow to 5 ns while nothing moves. The
+       planted delay-line fault is caught by segment_join in dltune in
+       place of function_tt. CI still takes longer than 30 minutes, which is
+       listed with its figure.
      - The CPU table in the README and CI's own time.
    * - 21
      - The same search stood pasted in six decks.

@@ -25,22 +25,22 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | Row | Limit | Worst | At | Range | Run | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 cells | 0 | tt | | func | met |
-| function | 0 cells | 0 | all | worst cell 0.21 to 0.80% of the swing, against 2% | func | met |
+| function | 0 cells | 0 | all | worst cell 0.21 to 1.09% of the swing, against 2% | func | met |
 | power | at most 10 mW | 4.43 mW | tt | | func | met |
-| bandwidth | at least 350 MHz | 440 MHz | ss | 440 to 1362 | bw | met |
-| inl | at most 1% | 1.49% | ss | 0.127 to 1.49 | inl | missed at ss, met at the others |
-| noise | at most 500 uV rms | 391 uV | ff | 355 to 391 | noise (estimate from .noise) | met |
-| droop | at most 10 mV | 4.47 mV | ff | 2.00 to 4.47 | droop | met |
-| step_mismatch | at most 30 ps rms | 17.2 ps | tt, 30 samples | | tstep | met |
+| bandwidth | at least 350 MHz | 419 MHz | ss | 419 to 1298 | bw | met |
+| inl | at most 1% | 0.394% | ss | 0.153 to 0.394 | inl | met |
+| noise | at most 500 uV rms | 349 uV | ff | 322 to 349 | noise (estimate from .noise) | met |
+| droop | at most 10 mV | 4.57 mV | ff | 2.07 to 4.57 | droop | met |
+| step_mismatch | at most 30 ps rms | 17.1 ps | tt, 30 samples | 9.4 to 17.1 | tstep | met |
 | step_tuning | 0.995 to 1.005 ns | 0.9983 ns | tt | 0.9983 to 0.9996 | dltune | met |
-| startup | at most 1000 ns | 331 ns | ss | 294 to 331 at tt, ss and ff | startup | no value at ss_cold and fs_cold |
-| array_droop | at most 10 mV | 6.88 mV | ff | 3.39 to 6.88 | array_hold (sc_array alone) | met |
+| startup | at most 1000 ns | 370 ns | ss_cold | 294 to 370 | startup | met |
+| array_droop | at most 10 mV | 6.60 mV | ff | 3.57 to 6.60 | array_hold (sc_array alone) | met |
 | model_agreement | at most 1 mV rms | | | | model | not built |
 | logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | | | | wctl_bench, wctl_reset, wctl_flow | not built |
-| bandwidth_stretch | at least 500 MHz | 440 MHz | ss | 440 to 1362 | bw | missed (stretch) |
+| bandwidth_stretch | at least 500 MHz | 419 MHz | ss | 419 to 1298 | bw | missed (stretch) |
 | dynamic_range | at least 60 dB | | | | model | not built (stretch) |
 
-The project adds rows of its own, all met: read_memory and record_memory (readmem, a read's change per volt of the previous read and of the previous record's last read, at most 0.2%: at most 0.061% and 0.046%, at ss_cold and at fs_cold), held_timing (held 63 to 125 ns after the stop in func, 119.1 to 119.4 ns), join_order and group_order (every join edge after the sampling edge of its tap, over two waves in flight in dltune, at least 32.6 ps and 183 ps), and launch_gate (no failed case of 11 in wctl_phase at any corner). The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling) are kept in the document Runs outside CI, in doc/
+The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.7 ps, group_order at least 184 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1104 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
 
 ![pulse capture](doc/pulse_tt.png)
 
@@ -66,7 +66,7 @@ The clock runs at 31.25 MHz, so one frame lasts 32 ns. Its high time must lie be
 
 A rising `stop` is captured on its own edge and resolved by one flip-flop on the falling clock edge, which leaves half a period for metastability to settle. The launch gate then blocks the next rising edge. The record is the wave launched at the last passed edge, which lies between 16 ns before and 16 ns after the stop, so cell 0 samples between about 10 ns before and 22 ns after the stop. `held` rises three clock periods after the first blocked edge. Cell i is then read by raising `rsel` i for 15 ns into 1 pF on `vout`. A low `rst_n` clears `held` and the captured stop and returns the memory to writing.
 
-A read does not depend on what was read before it. The readout source and its diode are a 1:1 pair, so the source's gate settles within a slot, and each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. In readmem a read moves by at most 0.061% of the previous read's level (ss_cold) and a record's first read by at most 0.046% of the previous record's last read (fs_cold). The first read after held, 10 ns after it, settles like any other. Every bench that judges levels still writes, stops, reads every cell and re-arms once before the frame that it judges, as the memory runs in a system.
+A read does not depend on what was read before it. The readout source and its diode are a 1:1 pair, so the source's gate settles within a slot, and each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. In readmem a read moves by at most 0.053% of the previous read's level (ss_cold) and a record's first read by at most 0.043% of the previous record's last read (ff). The first read after held, 10 ns after it, settles like any other. Every bench that judges levels still writes, stops, reads every cell and re-arms once before the frame that it judges, as the memory runs in a system.
 
 The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates one wave a try, at most three.
 
@@ -95,20 +95,31 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 | tests | tests of the measurement code and the netlist writer, with their cases |
 | doc | design review, design failures, runs outside CI, plots |
 
+## Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and the run must then fail the named row. The first lines of each patch say that it is a deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/group1_wrong_tap.patch | the enable latch of group 1 is set from tap 11, so segment 1 joins after cells 8 to 10 have sampled | segment_join (dltune) |
+| tests/faults/cap_width_typo.patch | the hold capacitor drawn 11 um by 11.5 um in layout/sc_array.py, about 4% smaller in every cell | LVS of sc_array |
+
 ## CPU time
 
-Wall seconds of one ngspice run, each on one thread, from the clean-clone run that made the results above, with eight runs sharing the eight cores:
+Wall seconds of one ngspice run, each on one thread, from the clean-clone run that made the results above. Eight runs shared the eight cores, and two simulations of the runs outside CI ran beside them, so every figure is somewhat longer than in CI alone.
 
 | Run | One run | Runs |
 |---|---|---|
-| inl | 1417 to 1738 s | 5 |
-| func | 871 to 1099 s | 5, and once more for the planted fault |
-| droop | 707 to 803 s | 5 |
-| startup | 141 to 671 s | 5 |
-| dltune | 175 to 284 s | 5 |
-| tstep, one sample | 64 to 173 s | 30 |
-| wctl_phase | 125 to 140 s | 5 |
-| readmem | 60 to 77 s | 5 |
-| bw, noise | under 25 s | 5 each |
+| inl | 1202 to 1569 s | 5 |
+| func | 672 to 982 s | 5 |
+| droop | 548 to 703 s | 5 |
+| dltune | 260 to 401 s | 5, and 5 more for the planted fault |
+| startup | 216 to 270 s | 5 |
+| tstep, one sample | 50 to 170 s | 30 |
+| wctl_phase | 139 to 165 s | 5 |
+| readmem | 105 to 140 s | 5 |
+| bw, noise | under 35 s | 5 each |
+| sc_array DRC, LVS and extraction | 9, 3 and 3 s | 1 each |
+| array_hold (sc_array alone), all five corners | 219 s | 5 |
 
-The spec check of the whole circuit took 55 minutes on 8 cores and the planted fault another 16, so the whole of CI took 74 minutes, more than twice the 30 minutes aimed at. inl is the longest run, because each of its five captures must write, stop, read and re-arm the whole circuit after a full warm-up record. This is listed in `signoff/pending`.
+The spec check of the whole circuit took 47 minutes on 8 cores, its planted fault 4.5 minutes and the drawn array's checks 4 minutes, so the whole of CI took 56 minutes, more than the 30 minutes aimed at. This is listed in `signoff/pending`. A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop, pulse) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
