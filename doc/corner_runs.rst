@@ -47,10 +47,15 @@ corner against the other extreme of the passives.
      - 305 ns
      - 320 ns
      - 370 ns (ss_cold)
+   * - droop at 125 C
+     - 4.13 mV
+     -
+     -
+     - 4.57 mV (ff)
 
 The ff run at 125 C and 1.08 V used ``--corner ff --at temp=125 --at
-vdd=1.08``. The startup runs were made with the 32 um follower, the
-others before it.
+vdd=1.08``. The startup and droop runs were made with the 32 um follower,
+the others before it.
 
 Step mismatch at ss_cold
 ------------------------
@@ -94,9 +99,80 @@ The noise row does not need the decoupling, but the bandwidth does. Without
 it trunk pulls vbn through the sink's gate-drain overlap, and the gain falls
 above a few MHz.
 
-Not run yet
------------
+Input overloaded during hold
+----------------------------
 
-droop with the input 0.1 V beyond each end of the span after the stop, and
-func with the clock high for 19.2 ns, have not been run. Both stand in
-``signoff/pending``.
+The droop deck that ``signoff sim`` writes for ff at 125 C, and for ss, was
+run by hand with only its input source changed. The judged pattern is
+written as in the bench. vin then moves in 0.4 ns to 0.1 V above the top of
+the span or 0.1 V below its bottom and stays there to the end of the run.
+In one pair of runs it moves 31 ns after the stop, once cell 31 has
+sampled, so every cell holds its pattern level. In the other it moves
+0.5 ns after the stop, and cells 4 to 31 record the overloaded input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input after the stop
+     - droop, ff at 125 C
+     - droop, ss
+   * - in the span (the bench)
+     - 4.57 mV
+     - 2.07 mV
+   * - 0.1 V above, after the wave
+     - 3.50 mV
+     - 1.81 mV
+   * - 0.1 V below, after the wave
+     - 9.18 mV
+     - 2.25 mV
+   * - 0.1 V above, from the stop
+     - 1.36 mV
+     - 1.31 mV
+   * - 0.1 V below, from the stop
+     - 4.00 mV
+     - 2.07 mV
+
+Every case meets the specification's 10 mV, but the input below the span
+at ff leaves only 0.82 mV. trunk then sits at 0.090 V instead of 0.161 V,
+and the off group switches let the segments follow it down (segment 1 at
+0.107 V against 0.168 V), so each held cell leaks faster through its
+sampling switch. The overload was not run at the crossings, at ss_cold or
+at fs_cold.
+
+Clock high for 19.2 ns
+----------------------
+
+func was run by hand at tt, ss and ff on a copy of its deck with the clock
+high for 19.2 ns, the longest allowed, in place of 12.8 ns. Every cell
+reads back right at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst cell, 19.2 ns
+     - Worst cell, 12.8 ns
+     - held_ns
+     - Power
+   * - tt
+     - 0.27%
+     - 0.26%
+     - 119.19
+     - 4.42 mW
+   * - ss
+     - 0.85%
+     - 0.85%
+     - 119.36
+     - 4.31 mW
+   * - ff
+     - 0.27%
+     - 0.30%
+     - 119.07
+     - 4.96 mW
+
+The worst cell is given in % of the written swing, against the bench's 2%.
+The mean step of the recorded wave is 1.4 to 4.3 ps shorter than at
+12.8 ns (0.9963 ns at tt against 1.0006 ns), which func does not judge.
+ss_cold and fs_cold were not run at 19.2 ns.
+
+The overload and clock runs were made with the 32 um follower.
