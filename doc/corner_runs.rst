@@ -54,8 +54,10 @@ corner against the other extreme of the passives.
      - 4.57 mV (ff)
 
 The ff run at 125 C and 1.08 V used ``--corner ff --at temp=125 --at
-vdd=1.08``. The startup and droop runs were made with the 32 um follower,
-the others before it.
+vdd=1.08``. The startup and droop runs were made with the 32 um follower
+and are compared with the sign-off run of that circuit. The other rows, and
+their worst figures at the sign-off corners, come from the circuit before
+it, with a 16 um follower.
 
 Step mismatch at ss_cold
 ------------------------
@@ -67,8 +69,8 @@ specification's 30 ps at tt. The same run at tt gives 17.5 ps and 13.6 ps.
 Buffer decoupling
 -----------------
 
-The 47 pF on vbn was removed in a copy of the project, and noise and bw
-were run again. noise runs every corner at 125 C, so its ss and ss_cold
+The 47 pF on vbn was removed in a copy of the project with the 16 um
+follower, and noise and bw were run again. noise runs every corner at 125 C, so its ss and ss_cold
 figures are the same run.
 
 .. list-table::
