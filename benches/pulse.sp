@@ -1,8 +1,8 @@
 gavel-strobe pulse: a 200 mV, 10 ns pulse with 1 ns edges captured and read back
 .include ../circuits/gavel_strobe.spice
 
-* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in 60% of its time.
-* The timing benches keep the tighter setting.
+* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
+* dltune, which judges the mean step, keeps the tighter setting.
 .option reltol=3e-4
 
 .param tclk = 32n

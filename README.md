@@ -25,7 +25,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | Row | Limit | Worst | At | Range | Run | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 cells | 0 | tt | | func | met |
-| function | 0 cells | 0 | all | worst cell 0.21 to 1.09% of the swing, against 2% | func | met |
+| function | 0 cells | 0 | all | worst cell 0.26 to 1.09% of the swing, against 2% | func | met |
 | power | at most 10 mW | 4.43 mW | tt | | func | met |
 | bandwidth | at least 350 MHz | 419 MHz | ss | 419 to 1298 | bw | met |
 | inl | at most 1% | 0.394% | ss | 0.153 to 0.394 | inl | met |
@@ -40,7 +40,7 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | bandwidth_stretch | at least 500 MHz | 419 MHz | ss | 419 to 1298 | bw | missed (stretch) |
 | dynamic_range | at least 60 dB | | | | model | not built (stretch) |
 
-The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.7 ps, group_order at least 184 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1104 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
+The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.6 ps, group_order at least 183 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1103 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
 
 ![pulse capture](doc/pulse_tt.png)
 
