@@ -23,10 +23,10 @@ module wctl (
 
   // launch gate
   // The latch is open only while clk is low, so blocked never moves under a high clock
-  // and start cannot be clipped.
+  // and start cannot be clipped. It is cleared through resolved alone: a reset of its
+  // own would drop it under a high clock and raise start without a clock edge.
   always_latch
-    if (!rst_n)    blocked = 1'b0;
-    else if (!clk) blocked = resolved;
+    if (!clk) blocked = resolved;
 
   assign start = clk & ~blocked;
 

@@ -2,8 +2,6 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 file mkdir build/rtl
 
 yosys read_liberty -lib $liberty
-# read_slang turns the reset of the launch latch into enable logic, while the built-in
-# reader keeps it as a latch with reset, which maps onto sg13g2_dllrq_1.
 yosys read_verilog -sv rtl/wctl.sv
 yosys hierarchy -check -top wctl
 yosys synth -top wctl -flatten

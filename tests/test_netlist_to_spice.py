@@ -123,5 +123,5 @@ def test_wctl_builds_from_source(tmp_path):
     assert ".subckt wctl vdd vss clk rst_n stop start held" in text
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("x")]
     assert cells.count("sg13g2_dfrbpq_1") == 5
-    assert cells.count("sg13g2_dllrq_1") == 1
+    assert cells.count("sg13g2_dlhq_1") == 1
     assert "sg13g2_tiehi" in cells
