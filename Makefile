@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout tables test signoff check pulse clean setup
+.PHONY: all rtl layout tables test signoff check clean setup
 
 all: rtl layout
 
@@ -39,9 +39,7 @@ signoff: all
 
 check: setup all test signoff
 
-pulse: setup all
-	signoff sim signoff/gavel_strobe.toml pulse --corner tt
-	$(PYTHON) benches/pulse.py build/signoff/gavel_strobe.sim.pulse/spec/pulse/tt doc/pulse_tt.png
+include model/model.mk flow/wctl.mk doc/doc.mk
 
 clean:
 	rm -rf build

@@ -47,8 +47,9 @@ Findings
        at least one gate slower than the sampling path on the same tap.
      - func with opposite patterns in its two frames; the rows join_order
        and group_order on dltune, which measures every join against the
-       sampling edge of the same tap. The model's memory coefficient is not
-       built yet.
+       sampling edge of the same tap. The model's write memory coefficient,
+       fitted at every corner from a two-frame array run, and the model
+       bench's pulse, written after a frame at another level.
    * - 4
      - held could rise one wave early (while a second wave still tracks) or
        never (a last edge sampled on the rising clock).
@@ -58,7 +59,10 @@ Findings
        resolved on clk. rst_n clears both.
      - the row held_timing on func; the row launch_gate on wctl_phase,
        which runs the mapped logic as transistors with the stop at eight
-       clock phases, a short pulse, a second stop and a re-arm after held.
+       clock phases, a short pulse, a second stop and a re-arm after held;
+       the row logic_bench on wctl_bench, the logic testbench, which adds a
+       low rst_n while writing, before held and after held, with the clock
+       low and high.
    * - 5
      - The switch's overdrive was argued from the buffer's threshold,
        which the bench removes by re-centring the input. A 2 um switch is
@@ -196,8 +200,9 @@ the inl bench.
        drains during a read was not taken, because the followers then act
        as a minimum selector.
      - readmem at every corner, with the rows read_memory and
-       record_memory (at most 0.2% each); func, droop, inl and pulse write,
-       read every cell and re-arm before the frame that they judge.
+       record_memory (at most 0.2% each); func, droop and inl write,
+       read every cell and re-arm before the frame that they judge; the
+       model's read memory coefficient, fitted at every corner.
    * - 13
      - The inl bench judged the first frame after the operating point,
        which read 17 mV above the next capture against about 24 mV for
@@ -235,8 +240,8 @@ the inl bench.
        length, readout current, inversion coefficient).
      - moderate
      - Figures in comments and the README come from named runs.
-     - The README's results table. The datasheet is not written yet and is
-       listed.
+     - The README's results table, and the datasheet's tables, made from
+       a named run.
    * - 18
      - The buffer's sink and its 47 pF decoupling take most of the power
        and area.
@@ -247,14 +252,15 @@ the inl bench.
        specification's 350 MHz, because trunk pulls vbn through the sink's
        overlap.
      - The noise and bw runs without the decoupling in the runs outside CI.
-       Power and area per block go into the datasheet, not written yet.
+       The datasheet gives power and area per block (sheet_power at tt).
    * - 19
      - The main job's plot had two autoscaled axes and hid the chain's gain
        and offset.
      - moderate
      - One input-referred axis, the input as a line and the samples as
        points.
-     - ``make pulse`` (doc/pulse_tt.png).
+     - ``make pulse`` (doc/model_pulse_tt.png, transistors and model on
+       one input-referred axis).
    * - 20
      - The whole CI run took 55 minutes on 8 cores.
      - moderate
@@ -272,4 +278,4 @@ the inl bench.
      - moderate
      - One definition, benches/vctrl_search.sp, is included by every deck
        that needs a 1.0 ns step.
-     - dltune, tstep, func, inl, droop and pulse.
+     - dltune, tstep, func, inl, droop and sheet_power.

@@ -1,0 +1,66 @@
+gavel-strobe model timing: strobe and group edges of the delay line, two waves 32 ns apart
+.include @header@
+.include @netlist@
+
+* The follower drains float in the operating point, where every group enable is low, and
+* at fs_cold it does not converge without a shunt on them.
+.option rshunt=1e12
+
+* In hand runs of tstep at tt, the step spread came within 0.01 ps of a run at reltol 1e-4.
+.option reltol=3e-4
+
+.csparam half = {vdd/2}
+
+vdd vdd 0 {vdd}
+
+* control voltage
+vcontrol vctrl_source 0 @vctrl@
+rcontrol vctrl_source vctrl 1k
+
+* two clock edges after a quiet stretch, as the judged frame of a level bench follows its
+* warm-up, through the write control's own launch gate (inverter, then nor2)
+vclk clksrc 0 pwl(@clock@)
+rclk clksrc clk 50
+xlaunch_inv clkb clk vdd 0 sg13g2_inv_1
+xlaunch start 0 clkb vdd 0 sg13g2_nor2_1
+cclkb clkb 0 4.5f
+cstart start 0 1.5f
+
+xline vdd 0 start vctrl
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ g0 g1 g2 g3 last delay_line
+
+* array as the load, writing
+vtrunk trunk_source 0 0.26
+rtrunk trunk_source trunk 50
+rcol col 0 1k
+xarray vdd 0 trunk
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ g0 g1 g2 g3
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ col sc_array
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 last
+
+* A pseudo-transient operating point takes a fifth of the time that Newton with gmin
+* stepping takes here.
+optran 0 0 0 10n 10u 0
+
+* both waves at the start point, with the time steps of the level benches
+tran 0.5n @end@ 0 5n
+wrdata model_edges.txt clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3
+
+* first wave at a second control point as far as cell 8, for the slope of the step law
+alter vcontrol dc = @second@
+stop when v(s12) > $&half
+tran 0.5n @second_end@ 0 5n
+wrdata model_second.txt clk s0 s8
+.endc
+.end

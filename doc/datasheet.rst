@@ -1,0 +1,366 @@
+gavel-strobe datasheet
+======================
+
+gavel-strobe is a 32-cell switched-capacitor waveform memory for IHP SG13G2
+that samples its input every 1.0 ns onto 200 fF cells and reads the frozen
+record out slowly, one cell at a time. It records 32 ns of a signal around a
+stop trigger, as the receiver of a lidar or time-of-flight chip needs. An NMOS
+source follower drives a trunk that is joined to one segment of eight cells at
+a time, so that the input sees only the cells being written.
+
+.. figure:: datasheet_blocks.png
+
+   Blocks of gavel_strobe. Group switch G\ *g* joins segment *g* to the trunk
+   while its cells are written. The delay line drives the strobes s0 to s31
+   and the group enables g0 to g3 from its taps.
+
+Every simulated figure in this document comes from ngspice with the kit's
+models. In every run, sc_array is simulated from its extracted layout and
+every other block from its schematic. The caption of each figure and table
+names its run. Figures quoted from the clean-clone run of ``.ci/run`` at
+commit bb8fe25 are marked as such.
+
+Pins
+----
+
+The top cell is gavel_strobe (``circuits/gavel_strobe.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 28 48
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - supply of every block
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - vin
+     - input, analog
+     - 250 mV span about the centre level (0.78 to 0.87 V over the corners)
+     - signal to be recorded, from a 50 ohm source
+   * - clk
+     - input
+     - CMOS, 0 to vdd
+     - 31.25 MHz clock, high for 12.8 to 19.2 ns, every rising edge launches a write wave
+   * - stop
+     - input
+     - CMOS, 0 to vdd
+     - a rising edge freezes the record
+   * - rst_n
+     - input
+     - CMOS, active low
+     - clears the captured stop and held, and re-arms writing
+   * - vctrl
+     - input, analog
+     - 0 to vdd
+     - delay-line control, sets the sampling step (0.51 to 0.63 V for 1.0 ns over the corners)
+   * - rsel0 to rsel31
+     - input
+     - CMOS, active high
+     - read select of each cell, one at a time
+   * - vout
+     - output, analog
+     - 0.68 to 0.98 V over the span and the corners (inl in the run at bb8fe25), at vss while writing
+     - column line, the level of the selected cell
+   * - held
+     - output
+     - CMOS, 0 to vdd
+     - high once the record is frozen and can be read
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Condition
+     - Value
+     - Note
+   * - Supply vdd
+     - 1.08 to 1.32 V, 1.2 V typical
+     - one supply for the analog blocks and the logic
+   * - Junction temperature
+     - -40 to 125 C
+     -
+   * - Input span
+     - 250 mV
+     - the cell span is 0.15 to 0.36 V on the trunk
+   * - Input centre level
+     - 0.778 V (ff) to 0.874 V (ss_cold), 0.798 V at tt
+     - puts the trunk at 0.26 V, as found by func in the run at bb8fe25
+   * - Input source impedance
+     - 50 ohm
+     -
+   * - Clock
+     - 31.25 MHz, high for 12.8 to 19.2 ns
+     - the benches drive 0.2 ns edges through 50 ohm
+   * - vctrl
+     - 0.5098 V (ff) to 0.6321 V (ss_cold), 0.5223 V at tt
+     - found for a 1.0 ns step by func in the run at bb8fe25
+   * - Select lines
+     - 15 ns each, one at a time
+     - the benches drive 0.3 ns edges through 100 ohm
+   * - Output load
+     - 1 pF
+     - the next stage on vout
+
+Every row of the specification is simulated at the five corners below. Noise
+and droop are simulated at each corner moved to 125 C, and the step mismatch
+with 30 seeded mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.08 V
+     - 125 C
+     - wcs
+   * - ff
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fs_cold
+     - fs
+     - 1.08 V
+     - -40 C
+     - typical
+
+Timing
+------
+
+While the memory is writing, every rising clock edge is passed by wctl as
+start, and a wave runs down the 38 stages of the delay line. The taps are
+numbered from -5 to 32. Cell *i* tracks from the rising edge of tap *i* - 3
+and samples on the rising edge of tap *i*, so three cells of a segment track
+at once. Segment *g* is joined from tap 8\ *g* - 5 to tap 8\ *g* + 8, which
+gives it 2 ns to settle before its first cell tracks.
+
+A rising stop is captured on its own edge and resolved on the next falling
+clock edge. The launch gate then blocks the next rising edge, and the record
+is the wave launched at the last passed edge, so cell 0 samples between about
+10 ns before and 22 ns after the stop. held rises three clock periods after
+the first blocked edge, when no wave is still writing even at the slowest
+step. The cells are then read one at a time by raising their rsel.
+
+.. figure:: datasheet_timing.png
+
+   Write and read timing, drawn from the design's numbers by
+   ``doc/plots/plot_timing.py`` (not a simulation). The tap high time follows the
+   clock high time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Parameter
+     - Value
+     - Source
+   * - Frame (clock period)
+     - 32 ns
+     - design
+   * - Sampling step
+     - 1.0 ns, set by vctrl
+     - step_tuning row
+   * - Tap *k*, for *k* from -5 to 32
+     - *k* + 5 steps after tap -5
+     - design
+   * - start to the sampling edge of cell 0 at a 1.0 ns step
+     - 6.2 ns at tt
+     - sheet_step (``build/signoff/ds_sheet_step_tt``)
+   * - Cell *i* tracks
+     - from tap *i* - 3 to tap *i*, 3 ns
+     - design
+   * - Segment *g* joined
+     - from tap 8\ *g* - 5 to tap 8\ *g* + 8
+     - segment_join row
+   * - Wave length
+     - 38 steps
+     - design
+   * - held after the first blocked clock edge
+     - three clock periods
+     - design
+   * - held after the stop
+     - 119.1 to 119.4 ns
+     - held_timing row (func)
+   * - First read after held
+     - at least 10 ns
+     - design
+   * - Read slot
+     - 15 ns a cell, vout sampled at its end
+     - read_memory row
+   * - Whole record read
+     - 480 ns
+     - design
+
+The aperture delay is the lag of a cell's effective sampling instant behind
+the fall of its strobe through half the supply, so a negative value means that
+the cell samples before that point. It is a parameter of the waveform model,
+fitted at each corner from block runs on transistors (sc_array extracted, the
+other blocks schematic) by the model bench, and each row names the file of its
+fit. The document Waveform model describes the fit.
+
+.. include:: plots/aperture.rst
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and every row that the project
+adds, with the bench that measures it and what that bench simulated. A row
+that is not measured yet gives the reason that ``signoff/pending`` records for
+it, and a row whose bench landed after the run is marked as not in that run.
+The limits are the specification's.
+
+.. include:: characteristics.rst
+
+Power and area
+--------------
+
+The power of each block was simulated with the whole circuit at tt (1.2 V,
+27 C) in the testbench sheet_power, which feeds each block from its own supply
+source. Writing is averaged over two whole frames with the input at its
+centre level, and reading over eight read slots after held. The inputs' own
+drive (clock, stop and select lines) is not counted. sc_array draws nothing
+from its vdd pin, because the readout current of the selected cell is
+supplied by the source in ro_bias. The buffer and the bias stay on while the
+record is held, and ro_bias steers the readout current to vss while writing
+rather than stopping it, so the two modes differ mainly by the switching of
+the delay line. The total while writing is within 2% of the 4.43 mW that func
+measures on the common supply at tt in the run at bb8fe25.
+
+.. include:: plots/power.rst
+
+The area of sc_array is the outline of its drawn layout. The other analog
+blocks are estimated from the devices of their schematics. Each transistor
+finger is counted as its gate plus a poly end cap of 0.18 um at each side and
+one contacted diffusion strip of 0.38 um between and beside the gates, each
+MIM capacitor with an enclosure of 0.6 um, each rppd with 0.2 um at its sides
+and a 0.5 um head at each end, and the sum is doubled for wells, guard rings,
+spacing and wiring. wctl is the standard-cell area that Yosys reports after
+mapping onto the kit's cells with the typical Liberty, before placement.
+
+.. include:: plots/area.rst
+
+Characteristic curves
+---------------------
+
+.. figure:: datasheet_transfer.png
+
+   Read-back level against input for one cell of every half segment, and the
+   distance of each read from the line through its end points. From the inl
+   bench at tt in the clean-clone run of ``.ci/run`` at commit bb8fe25 (the
+   run folder ``build/signoff/gavel_strobe/spec/inl/tt`` of that run). sc_array
+   extracted, the other blocks schematic.
+
+.. figure:: datasheet_bandwidth.png
+
+   Response from the 50 ohm source to the hold node of cell 29, with cells 29
+   to 31 tracking and group 3 joined, the input at the top of the span. From
+   the testbench sheet_bw, which is the bw bench writing out its response, at
+   tt (``build/signoff/ds_sheet_bw_tt``) and ss
+   (``build/signoff/ds_sheet_bw_ss``). sc_array extracted, sf_buffer and
+   ro_bias schematic.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density of the tracking path (at the hold node of cell
+   29) and of the readout path (the cell read onto col into 1 pF), estimated
+   from .noise because ngspice has no periodic noise analysis. From the
+   testbench sheet_noise, the noise bench writing out its spectra, at tt moved
+   to 125 C (``build/signoff/ds_sheet_noise_tt``). sc_array extracted,
+   sf_buffer and ro_bias schematic.
+
+.. figure:: datasheet_droop.png
+
+   Change of every held cell of the array against the time since its strobe
+   fell, at 125 C. Half the cells hold the top of the span and half the
+   bottom, each against a segment left at the other end. From the testbench
+   sheet_droop, the array_hold bench measured on a grid of hold times, at tt
+   and ff moved to 125 C (``build/signoff/ds_sheet_droop_tt`` and
+   ``build/signoff/ds_sheet_droop_ff``). sc_array alone, extracted, with its
+   strobes and trunk driven by the testbench. The droop row itself is
+   measured on the whole circuit.
+
+.. figure:: datasheet_step.png
+
+   Mean sampling step of one wave against vctrl, from the fall of s0 to the
+   fall of s31, and the delay from start to the fall of s0 at a 1.0 ns step.
+   From the testbench sheet_step at tt, ss and ff
+   (``build/signoff/ds_sheet_step_tt``, ``build/signoff/ds_sheet_step_ss`` and
+   ``build/signoff/ds_sheet_step_ff``), the delay line loaded by the array and
+   started by a standard-cell buffer. sc_array extracted, delay_line
+   schematic.
+
+.. figure:: sc_array_layout.png
+
+   Drawn layout of sc_array, from ``layout/sc_array.py``.
+
+Application notes
+-----------------
+
+Input common mode
+~~~~~~~~~~~~~~~~~
+
+The buffer is a source follower, so its output sits one gate-source voltage
+below vin, and that voltage moves with process and temperature. The system
+must set the DC level of vin so that the trunk sits at 0.26 V, the centre of
+the cell span, and the 250 mV span is then taken about that level. In the
+testbenches the level is found by a DC sweep in the same deck. The block
+benches (bw, noise and their sheet versions) use ``benches/centre_level.sp``,
+which sweeps the source upward and then corrects the level by operating
+points until the trunk is within 1 mV of 0.26 V. func and inl sweep the whole
+circuit downward from 1.1 V and take the falling crossing, because an upward
+sweep lost convergence at fs_cold. A system has no trunk to probe, so it can
+set the level with its own offset control from the read-back of a record
+taken with the input at rest, using the gain and offset of the chain below.
+
+Read sequence
+~~~~~~~~~~~~~
+
+Reads must wait for held, and the first read must start at least 10 ns after
+it. Exactly one rsel is raised at a time, for 15 ns, and vout is sampled at
+the end of the slot. The order of the reads is free, because a read does not
+depend on the previous one (read_memory row), and a record's first read does
+not depend on the previous record (record_memory row). All 32 cells are read
+in 480 ns. rst_n is then pulsed low to clear held and return the memory to
+writing. While writing, vout is held at vss.
+
+Calibration
+~~~~~~~~~~~
+
+A read-back level is the input through the buffer, the cell and its follower,
+so it carries the chain's gain (0.787 at tt in func, in the run at bb8fe25)
+and an offset, both of which move with the corner. Gain and offset can be calibrated by recording
+two known DC input levels and fitting a line for each cell. The sampling
+instants follow the clock edge, the step set by vctrl and each cell's own
+delay, and can be calibrated from a recorded edge of known time. The waveform
+model carries these terms (gain, offset and curvature of the write and the
+read, the offset of each cell, the step and latency against vctrl, the
+aperture, the tracking time constant and the memory of the previous frame),
+fitted at each corner from block runs. The document Waveform model describes
+them and how they are fitted, and its parameters are the starting point for a
+system's own calibration.

@@ -1,0 +1,204 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+import model
+
+
+class FitError(Exception):
+    pass
+
+
+# tables
+
+def read_columns(path, columns):
+    """A table written by wrdata with vector names, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise FitError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise FitError(f"{path}: no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise FitError(f"{path}: a row that is not numbers") from None
+    if data.ndim != 2 or len(data) < 2 or data.shape[1] != len(header):
+        raise FitError(f"{path}: rows do not match the {len(header)} columns of the header")
+    if not np.all(np.isfinite(data)):
+        raise FitError(f"{path}: values that are not finite")
+    time = data[:, header.index(columns[0])]
+    if np.any(np.diff(time) < 0):
+        raise FitError(f"{path}: time runs backwards")
+    return {name: data[:, header.index(name)] for name in columns}
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    left, right = values[index], values[index + 1]
+    return time[index] + (level - left) / (right - left) * (time[index + 1] - time[index])
+
+
+def crossing(time, values, level, rising, after=-math.inf, name="signal"):
+    found = crossings(time, values, level, rising)
+    found = found[found > after]
+    if len(found) == 0:
+        edge = "rising" if rising else "falling"
+        raise FitError(f"{name}: no {edge} crossing of {level:.4g} V after {after:.4g} s")
+    return found[0]
+
+
+def sample(time, values, when):
+    when = np.asarray(when)
+    if np.any(when < time[0]) or np.any(when > time[-1]):
+        raise FitError("a sample time lies outside the simulated time")
+    return np.interp(when, time, values)
+
+
+# timing
+
+def step_law(points):
+    """Mean step against vctrl as a straight line in 1/step through two or more points."""
+    vctrl = np.array([point[0] for point in points], dtype=float)
+    steps = np.array([point[1] for point in points], dtype=float)
+    if len(points) < 2 or np.ptp(vctrl) < 1e-6:
+        raise FitError("the step law needs two control points")
+    if np.any(steps <= 0):
+        raise FitError("a step that is not positive")
+    slope, intercept = np.polyfit(vctrl, 1 / steps, 1)
+    if slope <= 0:
+        raise FitError("the step does not shorten as vctrl rises")
+    reference = vctrl[0]
+    return reference, 1 / (intercept + slope * reference), slope
+
+
+def control_for(step, reference, reference_step, slope):
+    return reference + (1 / step - 1 / reference_step) / slope
+
+
+def latency_law(points):
+    """Latency from the clock edge to the fall of s0 as a fixed part plus a number of steps."""
+    steps = np.array([point[0] for point in points], dtype=float)
+    latency = np.array([point[1] for point in points], dtype=float)
+    if len(points) < 2 or np.ptp(steps) < 1e-13:
+        raise FitError("the latency law needs two different steps")
+    per_step, fixed = np.polyfit(steps, latency, 1)
+    return fixed, per_step
+
+
+def tap_offsets(falls):
+    falls = np.asarray(falls, dtype=float)
+    if len(falls) != model.CELLS or np.any(np.diff(falls) <= 0):
+        raise FitError("the strobe falls must come once for each of 32 cells, in order")
+    pitch = (falls[-1] - falls[0]) / (model.CELLS - 1)
+    return falls - falls[0] - pitch * np.arange(model.CELLS), pitch
+
+
+# transfer
+
+def transfer(levels, held, centre):
+    """Shared gain and curvature with an offset for each cell, by least squares.
+
+    levels are the inputs of each record and held is records by cells.
+    """
+    held = np.asarray(held, dtype=float)
+    records, cells = held.shape
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim == 1:
+        levels = np.repeat(levels[:, None], cells, axis=1)
+    if records < 3 or len(np.unique(np.round(levels.mean(axis=1), 3))) < 3:
+        raise FitError("a curved transfer needs three levels")
+    rows, targets = [], []
+    for record in range(records):
+        for cell in range(cells):
+            offset = levels[record, cell] - centre
+            row = np.zeros(cells + 2)
+            row[cell] = 1
+            row[cells:] = offset, offset ** 2
+            rows.append(row)
+            targets.append(held[record, cell])
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    offsets = solution[:cells]
+    return offsets.mean(), solution[cells], solution[cells + 1], offsets - offsets.mean()
+
+
+def slow_and_memory(errors, slopes, slow_parts, kicks, mask):
+    """Fraction of the slow settling and the write memory, by least squares.
+
+    errors are held levels less the DC transfer, slopes the transfer's gain at each level,
+    slow_parts the input less its slow response, and kicks the old less the new level of
+    the cell that joins two taps later.
+    """
+    design = np.column_stack([-np.asarray(slopes)[mask] * np.asarray(slow_parts)[mask],
+                              np.asarray(kicks)[mask]])
+    if np.linalg.matrix_rank(design) < 2:
+        raise FitError("the frames do not tell slow settling from write memory")
+    target = np.asarray(errors)[mask]
+    (fraction, coefficient), *_ = np.linalg.lstsq(design, target, rcond=None)
+    cost = float(np.sum((design @ [fraction, coefficient] - target) ** 2))
+    return fraction, coefficient, cost
+
+
+def droop_law(held, later, since, centre):
+    """Loss of a held level per second, and its change per volt of level."""
+    held = np.asarray(held, dtype=float)
+    lost = held - np.asarray(later, dtype=float)
+    since = np.asarray(since, dtype=float)
+    if np.ptp(held) < 1e-3:
+        raise FitError("the droop fit needs cells at more than one level")
+    if np.any(since <= 0):
+        raise FitError("the droop fit needs a later time for every cell")
+    design = np.column_stack([since, (held - centre) * since])
+    (rate, level), *_ = np.linalg.lstsq(design, lost, rcond=None)
+    return rate, level
+
+
+def readout(held, reads, previous, hold_centre):
+    """Read transfer with a shared gain and curvature, and the read memory, by least squares.
+
+    previous holds the read before each read. The memory is taken against the read level
+    at hold_centre, which is the offset returned.
+    """
+    held = np.asarray(held, dtype=float)
+    reads = np.asarray(reads, dtype=float)
+    previous = np.asarray(previous, dtype=float)
+    offset = held - hold_centre
+    design = np.column_stack([np.ones_like(offset), offset, offset ** 2, previous])
+    if len(reads) < 8 or np.linalg.matrix_rank(design) < 4:
+        raise FitError("the reads do not tell the read gain, curvature and memory apart")
+    (constant, gain, curvature, memory), *_ = np.linalg.lstsq(design, reads, rcond=None)
+    return constant / (1 - memory), gain, curvature, memory
+
+
+def tracking(residual, tau_range, aperture_range, points=25, rounds=4):
+    """Time constant and aperture that minimise residual(tau, aperture), by shrinking grids."""
+    tau_low, tau_high = tau_range
+    aperture_low, aperture_high = aperture_range
+    best = None
+    for _ in range(rounds):
+        taus = np.linspace(tau_low, tau_high, points)
+        apertures = np.linspace(aperture_low, aperture_high, points)
+        for tau in taus:
+            for aperture in apertures:
+                cost = residual(tau, aperture)
+                if best is None or cost < best[0]:
+                    best = (cost, tau, aperture)
+        tau_width = (tau_high - tau_low) / (points - 1) * 2
+        aperture_width = (aperture_high - aperture_low) / (points - 1) * 2
+        tau_low, tau_high = max(best[1] - tau_width, 1e-13), best[1] + tau_width
+        aperture_low, aperture_high = best[2] - aperture_width, best[2] + aperture_width
+    cost, tau, aperture = best
+    for edge, value in (("time constant", tau), ("aperture", aperture)):
+        limits = tau_range if edge == "time constant" else aperture_range
+        if not limits[0] < value < limits[1]:
+            raise FitError(f"the {edge} fit ends on the edge of its range at {value:.4g} s")
+    return tau, aperture, cost

@@ -1,0 +1,4 @@
+* The cells of bench mismatch
+* amp
+.subckt amp a b
+.ends

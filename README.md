@@ -35,26 +35,35 @@ Every figure below comes from the whole `signoff run` of both configurations on 
 | step_tuning | 0.995 to 1.005 ns | 0.9983 ns | tt | 0.9983 to 0.9996 | dltune | met |
 | startup | at most 1000 ns | 370 ns | ss_cold | 294 to 370 | startup | met |
 | array_droop | at most 10 mV | 6.60 mV | ff | 3.57 to 6.60 | array_hold (sc_array alone) | met |
-| model_agreement | at most 1 mV rms | | | | model | not built |
-| logic_bench, logic_reset, logic_routing, logic_setup_slack, logic_hold_slack | | | | | wctl_bench, wctl_reset, wctl_flow | not built |
+| model_agreement | at most 1 mV rms | 1.94 mV | ss | 1.04 to 1.94 | model (runs outside CI) | missed, three attempts recorded |
+| logic_bench | 0 failures | 0 of 68 checks | | | wctl_bench | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL and mapped netlist | wctl_reset | met |
+| logic_routing | 0 violations | 0 | | routing, antenna and DRC | wctl_flow | met |
+| logic_setup_slack | at least 0 ns | 0 ns | slow | latch borrowing, see below | wctl_flow | met |
+| logic_hold_slack | at least 0 ns | 0.182 ns | fast | 0.182 to 0.434 | wctl_flow | met |
 | bandwidth_stretch | at least 500 MHz | 419 MHz | ss | 419 to 1298 | bw | missed (stretch) |
-| dynamic_range | at least 60 dB | | | | model | not built (stretch) |
+| dynamic_range | at least 60 dB | 57.8 dB | ss | 57.8 to 60.3 | model (runs outside CI) | missed (stretch) |
 
 The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.6 ps, group_order at least 183 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1103 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
 
-![pulse capture](doc/pulse_tt.png)
+The datasheet (doc/datasheet.rst) gives the minimum, typical and maximum of every row, the timing with the aperture delay at each corner, the power and area of each block, and the main curves. The waveform model and its fit are described in doc/model.rst.
 
-The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, referred to the input through the chain's gain and offset found in the same run, from `make pulse` at tt (sc_array extracted, the other blocks schematic).
+![pulse capture](doc/model_pulse_tt.png)
+
+The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, on transistors and on the model fitted from block runs, referred to the input, from the model bench run `wm_model_tt` at tt (`make pulse`; sc_array extracted, sf_buffer, delay_line and ro_bias schematic, wctl as its standard cells). The two differ by 1.04 mV rms.
 
 ## Use
 
-Required tools: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys, KLayout with its Python module (`$PYTHON_EXE`, which makes the kit's PCells for the layout), Magic, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+Required tools: the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, OpenROAD with its stock flow under `$FLOW_HOME`, KLayout with its Python module (`$PYTHON_EXE`, which makes the kit's PCells for the layout), Magic, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine (each installs the Python packages of `requirements.txt` first):
 
 | Command | What it does |
 |---|---|
-| `make pulse` | Simulates the whole circuit at tt capturing a 200 mV, 10 ns pulse with 1 ns edges, prints the 32 read-back samples and plots them to `doc/pulse_tt.png` |
+| `make pulse` | Runs the model bench at tt: block runs, the fit, and a 200 mV, 10 ns pulse with 1 ns edges on transistors and on the model, plotted to `doc/model_pulse_tt.png` |
+| `make model` | Runs the waveform model on 10,000 frames of a lidar-like echo with the parameters of a model bench run, and prints its time next to the transistor run's time for one frame |
+| `make wctl-bench`, `make wctl-reset`, `make wctl-flow` | The logic testbench, the reset test and the OpenROAD flow of wctl |
+| `make datasheet` | Makes the datasheet's plots and tables, running the sheet benches that are missing |
 | `make layout` | Draws sc_array into `build/layout/sc_array.gds` |
 | `make check` | Builds everything, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
@@ -82,18 +91,29 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 | held | out | high once the record is frozen and can be read |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+## Write control as logic
+
+`rtl/wctl.sv` is checked as logic before it is simulated as transistors. `tb/wctl_bench.sv` is a self-checking testbench in Icarus whose reference model follows the timing described under Operation, not the register structure. Its 18 cases (68 checks) place the stop at eight clock phases and near the falling edge at both ends of the high time, and cover a 1 ns stop, a second stop, a stop after held, and a low `rst_n` while writing, between the closed gate and held (with the clock low and high), and after held. `tb/wctl_reset.sv` counts the outputs still unknown after reset, on the RTL and on the mapped netlist with the kit's cell models.
+
+`flow/` places and routes the mapped netlist that the whole circuit simulates with the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2), then runs the kit's KLayout rules and OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate, late and early. The rules are run with the deck's own switch for density rules off, because global and window density are judged on the chip. The setup slack reads 0, because OpenSTA gives a borrowing latch a slack of 0: the launch latch opens on the falling edge that launches `resolved`, so it always borrows, 0.28 ns of the 15.83 ns it may at the slow corner. The next worst setup slack there is 14.68 ns. The flow's own `make lvs` fails as installed and is not run.
+
+Yosys's `write_spice` was tried and is not used. It writes each cell's pins in the order of the Liberty file (CLK D Q RESET_B for sg13g2_dfrbpq_1, against Q CLK D RESET_B VDD VSS in the kit's SPICE) and leaves out VDD and VSS, so the kit's subcircuits would be wired wrongly. It also adds no wire load, which `rtl/netlist_to_spice.py` estimates for every net.
+
 ## Files
 
 | Folder | Content |
 |---|---|
 | circuits | one subcircuit a file, `gavel_strobe.spice` on top |
 | rtl | `wctl.sv`, its Yosys script and the writer of its transistor-level netlist |
+| tb | the SystemVerilog testbench and reset test of wctl |
+| flow | the OpenROAD flow configuration of wctl, its constraints and the script that reads its reports |
 | benches | one ngspice deck a bench, and the scripts that turn a deck's records into figures |
 | tables | gm/ID, on-resistance, leakage and delay tables with their generators |
 | layout | `sc_array.py`, the gdstk script of the drawn array, and its notes |
 | signoff | the configurations of the whole circuit and the drawn array, the copied locked limits, and `pending` |
 | tests | tests of the measurement code and the netlist writer, with their cases |
-| doc | design review, design failures, runs outside CI, plots |
+| model | the waveform model, its fit from block runs, the model bench and the long-run benchmark |
+| doc | datasheet, waveform model, design review, design failures, runs outside CI, plots |
 
 ## Planted faults
 
@@ -103,6 +123,10 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
 |---|---|---|
 | tests/faults/group1_wrong_tap.patch | the enable latch of group 1 is set from tap 11, so segment 1 joins after cells 8 to 10 have sampled | segment_join (dltune) |
 | tests/faults/cap_width_typo.patch | the hold capacitor drawn 11 um by 11.5 um in layout/sc_array.py, about 4% smaller in every cell | LVS of sc_array |
+| tests/faults/held_count_short.patch | the hold timer of rtl/wctl.sv sets held at a count of 2, so held rises one period early | logic_bench (wctl_bench) |
+| tests/faults/buffer_sink_width.patch | the buffer's sink drawn 300 um wide in place of 3000 um, so it sinks 0.21 mA in place of 2.9 mA at tt | model_agreement, not entered (see below) |
+
+The last patch moves err_mv_rms to 11.6 mV at tt and 31.6 mV at ss_cold in hand-patched runs of the model bench. It is not entered as a fault, because signoff counts a fault only on a row that passes without it, and model_agreement is missed. It is listed in `signoff/pending`.
 
 ## CPU time
 
