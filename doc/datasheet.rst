@@ -222,7 +222,8 @@ the fall of its strobe through half the supply, so a negative value means that
 the cell samples before that point. It is a parameter of the waveform model,
 fitted at each corner from block runs on transistors (sc_array extracted, the
 other blocks schematic) by the model bench, and each row names the file of its
-fit. The document Waveform model describes the fit.
+fit in the clean-clone run of ``.ci/run`` at commit 5672f21. The document
+Waveform model describes the fit.
 
 .. include:: plots/aperture.rst
 
@@ -230,10 +231,9 @@ Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and every row that the project
-adds, with the bench that measures it and what that bench simulated. A row
-that is not measured yet gives the reason that ``signoff/pending`` records for
-it, and a row whose bench landed after the run is marked as not in that run.
-The limits are the specification's.
+adds, with the bench that measures it and what that bench simulated, from the
+clean-clone run of ``.ci/run`` at commit 5672f21. The limits are the
+specification's.
 
 .. include:: characteristics.rst
 

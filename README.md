@@ -20,29 +20,29 @@ clk, stop, rst_n ─[wctl]─ start ─[delay_line]┘ (vctrl)
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of both configurations on a clean clone, with sc_array simulated from its extracted layout and every other block from its schematic, in ngspice with the kit's models. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C.
+Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a clean clone of commit 5672f21, with sc_array simulated from its extracted layout and every other block from its schematic (wctl as its standard cells), in ngspice with the kit's models. The logic rows come from Icarus and OpenROAD, and dynamic_range from the model. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C.
 
 | Row | Limit | Worst | At | Range | Run | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 cells | 0 | tt | | func | met |
-| function | 0 cells | 0 | all | worst cell 0.26 to 1.09% of the swing, against 2% | func | met |
+| function | 0 cells | 0 | all | worst cell 0.24 to 1.06% of the swing, against 2% | func | met |
 | power | at most 10 mW | 4.43 mW | tt | | func | met |
 | bandwidth | at least 350 MHz | 419 MHz | ss | 419 to 1298 | bw | met |
-| inl | at most 1% | 0.394% | ss | 0.153 to 0.394 | inl | met |
+| inl | at most 1% | 0.391% | ss | 0.188 to 0.391 | inl | met |
 | noise | at most 500 uV rms | 349 uV | ff | 322 to 349 | noise (estimate from .noise) | met |
-| droop | at most 10 mV | 4.57 mV | ff | 2.07 to 4.57 | droop | met |
+| droop | at most 10 mV | 4.57 mV | ff | 2.04 to 4.57 | droop | met |
 | step_mismatch | at most 30 ps rms | 17.1 ps | tt, 30 samples | 9.4 to 17.1 | tstep | met |
 | step_tuning | 0.995 to 1.005 ns | 0.9983 ns | tt | 0.9983 to 0.9996 | dltune | met |
-| startup | at most 1000 ns | 370 ns | ss_cold | 294 to 370 | startup | met |
+| startup | at most 1000 ns | 369 ns | ss_cold | 294 to 369 | startup | met |
 | array_droop | at most 10 mV | 6.60 mV | ff | 3.57 to 6.60 | array_hold (sc_array alone) | met |
-| model_agreement | at most 1 mV rms | 1.94 mV | ss | 1.04 to 1.94 | model (runs outside CI) | missed, three attempts recorded |
+| model_agreement | at most 1 mV rms | 1.94 mV | ss | 1.04 to 1.94 | model | missed, three attempts recorded |
 | logic_bench | 0 failures | 0 of 68 checks | | | wctl_bench | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL and mapped netlist | wctl_reset | met |
 | logic_routing | 0 violations | 0 | | routing, antenna and DRC | wctl_flow | met |
 | logic_setup_slack | at least 0 ns | 0 ns | slow | latch borrowing, see below | wctl_flow | met |
 | logic_hold_slack | at least 0 ns | 0.182 ns | fast | 0.182 to 0.434 | wctl_flow | met |
 | bandwidth_stretch | at least 500 MHz | 419 MHz | ss | 419 to 1298 | bw | missed (stretch) |
-| dynamic_range | at least 60 dB | 57.8 dB | ss | 57.8 to 60.3 | model (runs outside CI) | missed (stretch) |
+| dynamic_range | at least 60 dB | 57.8 dB | ss | 57.8 to 60.3 | model | missed (stretch) |
 
 The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.6 ps, group_order at least 183 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1103 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
 
@@ -130,20 +130,25 @@ The last patch moves err_mv_rms to 11.6 mV at tt and 31.6 mV at ss_cold in hand-
 
 ## CPU time
 
-Wall seconds of one ngspice run, each on one thread, from the clean-clone run that made the results above. Eight runs shared the eight cores, and two simulations of the runs outside CI ran beside them, so every figure is somewhat longer than in CI alone.
+Wall seconds of one run, each ngspice run on one thread, from the clean-clone run that made the results above, in which eight runs shared the eight cores.
 
 | Run | One run | Runs |
 |---|---|---|
-| inl | 1202 to 1569 s | 5 |
-| func | 672 to 982 s | 5 |
-| droop | 548 to 703 s | 5 |
-| dltune | 260 to 401 s | 5, and 5 more for the planted fault |
-| startup | 216 to 270 s | 5 |
-| tstep, one sample | 50 to 170 s | 30 |
-| wctl_phase | 139 to 165 s | 5 |
-| readmem | 105 to 140 s | 5 |
+| inl | 990 to 1329 s | 5 |
+| model (four simulations in turn) | 1021 to 1190 s | 5 |
+| func | 613 to 826 s | 5 |
+| droop | 528 to 650 s | 5 |
+| dltune | 209 to 311 s | 5, and 5 more for the planted fault |
+| startup | 174 to 210 s | 5 |
+| tstep, one sample | 59 to 157 s | 30 |
+| wctl_phase | 102 to 132 s | 5 |
+| readmem | 76 to 114 s | 5 |
+| wctl_flow | 74 s | 1 |
 | bw, noise | under 35 s | 5 each |
-| sc_array DRC, LVS and extraction | 9, 3 and 3 s | 1 each |
-| array_hold (sc_array alone), all five corners | 219 s | 5 |
+| wctl_bench, wctl_reset | under 1 s | 1 each, and 1 more for the planted fault |
+| sc_array DRC, LVS and extraction | 10, 3 and 3 s | 1 each |
+| array_hold (sc_array alone), all five corners | 254 s | 5 |
 
-The spec check of the whole circuit took 47 minutes on 8 cores, its planted fault 4.5 minutes and the drawn array's checks 4 minutes, so the whole of CI took 56 minutes, more than the 30 minutes aimed at. This is listed in `signoff/pending`. A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop, pulse) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
+In the model bench at tt the timing run took 216 s of CPU, the noise run 5 s, the array run 301 s and the whole-circuit pulse 621 s.
+
+The spec check of the whole circuit took 53 minutes on 8 cores, its planted faults 8 minutes and the drawn array's checks 4.5 minutes, so the whole of CI took 66 minutes, more than the 30 minutes aimed at. This is listed in `signoff/pending`. A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
