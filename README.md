@@ -46,7 +46,7 @@ Every figure below comes from the whole `signoff run` of both configurations in 
 
 The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.6 ps, group_order at least 183 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1103 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
 
-The datasheet (doc/datasheet.rst) gives the minimum, typical and maximum of every row, the timing with the aperture delay at each corner, the power and area of each block, and the main curves. The waveform model and its fit are described in doc/model.rst.
+The document gavel-strobe datasheet, in doc/, gives the minimum, typical and maximum of every row, the timing with the aperture delay at each corner, the power and area of each block, and the main curves. The document Waveform model describes the model and its fit.
 
 ![pulse capture](doc/model_pulse_tt.png)
 
