@@ -36,14 +36,33 @@ def failed_checks(output):
     return set(re.findall(r"^fail: (.+?): ", output, flags=re.M))
 
 
-def test_bench_passes_a_gate_cleared_through_its_data(tmp_path):
-    output = simulate(tmp_path, BENCH, os.path.join(CASES, "wctl_gate_cleared_low.sv"))
+def mutant(tmp_path, old, new):
+    """rtl/wctl.sv with one slip written in, so that the cases follow the product."""
+    with open(os.path.join(ROOT, "rtl", "wctl.sv")) as handle:
+        text = handle.read()
+    assert text.count(old) == 1, f"{old!r} is not in rtl/wctl.sv once"
+    path = tmp_path / "wctl.sv"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
+def test_bench_passes_the_write_control(tmp_path):
+    output = simulate(tmp_path, BENCH, os.path.join(ROOT, "rtl", "wctl.sv"))
     assert figure(output, "failures") == 0
     assert figure(output, "checks") == 68
 
 
+def test_bench_catches_a_launch_latch_reset_under_a_high_clock(tmp_path):
+    design = mutant(tmp_path, "    if (!clk) blocked = resolved;\n",
+                    "    if (!rst_n)    blocked = 1'b0;\n    else if (!clk) blocked = resolved;\n")
+    output = simulate(tmp_path, BENCH, design)
+    assert failed_checks(output) == {"reset_wave_high start", "reset_held_high start"}
+    assert figure(output, "failures") == 2
+
+
 def test_bench_names_every_start_check_of_an_ungated_clock(tmp_path):
-    output = simulate(tmp_path, BENCH, os.path.join(CASES, "wctl_start_ungated.sv"))
+    design = mutant(tmp_path, "assign start = clk & ~blocked;", "assign start = clk;")
+    output = simulate(tmp_path, BENCH, design)
     failed = failed_checks(output)
     assert {name for name in failed if name.endswith(" start")} == {f"{case} start" for case in STOP_CASES}
     assert not any(name.endswith(" held") or name.endswith(" held timing") for name in failed)
@@ -51,11 +70,17 @@ def test_bench_names_every_start_check_of_an_ungated_clock(tmp_path):
     assert figure(output, "failures") == len(failed)
 
 
-@pytest.mark.parametrize("design, unknown", [
-    (os.path.join(ROOT, "rtl", "wctl.sv"), 0),
-    (os.path.join(CASES, "wctl_held_without_reset.sv"), 1),
-    (os.path.join(CASES, "wctl_outputs_open.sv"), 2),
+@pytest.mark.parametrize("slip, unknown", [
+    (None, 0),
+    ("held_without_reset", 1),
+    ("outputs_open", 2),
 ])
-def test_reset_counts_unknown_outputs(tmp_path, design, unknown):
+def test_reset_counts_unknown_outputs(tmp_path, slip, unknown):
+    if slip is None:
+        design = os.path.join(ROOT, "rtl", "wctl.sv")
+    elif slip == "held_without_reset":
+        design = mutant(tmp_path, "      count <= 2'd0;\n      held  <= 1'b0;\n", "      count <= 2'd0;\n")
+    else:
+        design = os.path.join(CASES, "wctl_outputs_open.sv")
     output = simulate(tmp_path, RESET, design)
     assert figure(output, "unknown_outputs") == unknown
