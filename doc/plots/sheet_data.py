@@ -2,7 +2,12 @@
 
 import math
 import re
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+from records import RecordError, read_table as read_records
 
 
 class SheetError(Exception):
@@ -11,18 +16,10 @@ class SheetError(Exception):
 
 def read_table(path, columns):
     """Rows of a table that a deck wrote with echo, under a header of the given columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise SheetError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != list(columns):
-        raise SheetError(f"{path}: the header is not {' '.join(columns)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        rows.append(dict(zip(columns, numbers(path, number, fields, len(columns)))))
-    if not rows:
-        raise SheetError(f"{path}: no rows")
-    return rows
+    try:
+        return read_records(path, columns)
+    except RecordError as error:
+        raise SheetError(str(error)) from None
 
 
 def read_columns(path, count):
