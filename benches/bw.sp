@@ -20,13 +20,15 @@ xarray vdd vss trunk
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss track track track
-+ vss vss vss track
++ vss vss vss track vdd vdd vdd vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
-+ col sc_array
-xbias vdd vss held col vbn ro_bias
++ col vpark sc_array
+xbias vdd vss held col vbn vpark
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ro_bias
 
 .control
 set num_threads=1

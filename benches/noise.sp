@@ -10,6 +10,7 @@ vground vss 0 0
 
 * state sources, set for tracking first
 vtrack track 0 {vdd}
+vtrackb trackb 0 0
 vread read 0 0
 vheld held 0 0
 
@@ -23,13 +24,15 @@ xarray vdd vss trunk
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss track track track
-+ vss vss vss track
++ vss vss vss track vdd vdd vdd trackb
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss read vss vss
-+ col sc_array
-xbias vdd vss held col vbn ro_bias
++ col vpark sc_array
+xbias vdd vss held col vbn vpark
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss read vss vss
++ ro_bias
 cnext col vss 1p
 
 * hold node probe for the hold-to-col gain
@@ -79,6 +82,7 @@ echo "track_uv_rms = $&track_uv_rms"
 * read, so it shows as an offset of the whole record.
 alter vset dc = $hold_level
 alter vtrack dc = 0
+alter vtrackb dc = supply
 alter vread dc = supply
 alter vheld dc = supply
 alter iprobe ac = 1

@@ -100,6 +100,19 @@ rg2 group2 g2 300
 vg3 group3 0 pulse(0 {vdd} {ttap0 + 19n - tgroup/2} {tgroup} {tgroup} {13n - tgroup} 1u)
 rg3 group3 g3 300
 
+* segment parks, each the inverse of its group enable one gate later
+vgb0 groupb0 0 pulse({vdd} 0 {ttap0 - 5n - tgroup/2 + 0.1n} {tgroup} {tgroup} {13n - tgroup} 1u)
+rgb0 groupb0 gb0 300
+vgb1 groupb1 0 pulse({vdd} 0 {ttap0 + 3n - tgroup/2 + 0.1n} {tgroup} {tgroup} {13n - tgroup} 1u)
+rgb1 groupb1 gb1 300
+vgb2 groupb2 0 pulse({vdd} 0 {ttap0 + 11n - tgroup/2 + 0.1n} {tgroup} {tgroup} {13n - tgroup} 1u)
+rgb2 groupb2 gb2 300
+vgb3 groupb3 0 pulse({vdd} 0 {ttap0 + 19n - tgroup/2 + 0.1n} {tgroup} {tgroup} {13n - tgroup} 1u)
+rgb3 groupb3 gb3 300
+
+* park level of ro_bias, 0.26 V at 1.2 V
+vparklevel vpark 0 {0.2167 * vdd}
+
 * col pulled to vss and every select low, as while writing
 rcol col vss 200
 ccol col vss 1p
@@ -109,12 +122,12 @@ xarray vdd vss trunk
 + s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23
 + s24 s25 s26 s27 s28 s29 s30 s31
-+ g0 g1 g2 g3
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss
-+ col sc_array
++ col vpark sc_array
 
 .control
 set num_threads=1

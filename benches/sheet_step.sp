@@ -24,19 +24,20 @@ xstartbuf start start_in vdd 0 sg13g2_buf_2
 xline vdd 0 start vctrl
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
-+ g0 g1 g2 g3 last delay_line
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3 last delay_line
 
 * array as the load, writing
 vtrunk trunk_source 0 0.26
 rtrunk trunk_source trunk 50
+vparklevel vpark 0 0.26
 rcol col 0 1k
 xarray vdd 0 trunk
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
-+ g0 g1 g2 g3
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ col sc_array
++ col vpark sc_array
 
 .control
 set num_threads=1

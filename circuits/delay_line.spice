@@ -42,7 +42,7 @@ xpdrive s x vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwire s vss 15f
 .ends
 
-.subckt delay_line_enable vdd vss set reset g
+.subckt delay_line_enable vdd vss set reset g gb
 * The operating point would otherwise settle on the metastable point of the latch,
 * so it starts reset, as after a finished wave.
 .nodeset v(q)=0
@@ -65,12 +65,19 @@ xndrive g qb vss vss sg13_lv_nmos w=2u l=0.13u
 xpdrive g qb vdd vdd sg13_lv_pmos w=4u l=0.13u
 * wire estimate
 cwire g vss 20f
+
+* segment park enable, taken from g so that a segment never floats: the park lets go
+* after the join and takes hold after the group switch has opened
+xngb gb g vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpgb gb g vdd vdd sg13_lv_pmos w=1u l=0.13u
+* wire estimate
+cwiregb gb vss 20f
 .ends
 
 .subckt delay_line vdd vss start vctrl
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
-+ g0 g1 g2 g3 last
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3 last
 
 * control voltage to current
 * The resistor, not the mobility, sets the current, so the 1.0 ns point moves less over the
@@ -258,8 +265,8 @@ xstrobe30 vdd vss bt27 nt30 s30 delay_line_strobe
 xstrobe31 vdd vss bt28 nt31 s31 delay_line_strobe
 
 * group enables, set and reset from the buffered taps so that no tap carries extra load
-xenable0 vdd vss bt_m5 bt8 g0 delay_line_enable
-xenable1 vdd vss bt3 bt16 g1 delay_line_enable
-xenable2 vdd vss bt11 bt24 g2 delay_line_enable
-xenable3 vdd vss bt19 bt32 g3 delay_line_enable
+xenable0 vdd vss bt_m5 bt8 g0 gb0 delay_line_enable
+xenable1 vdd vss bt3 bt16 g1 gb1 delay_line_enable
+xenable2 vdd vss bt11 bt24 g2 gb2 delay_line_enable
+xenable3 vdd vss bt19 bt32 g3 gb3 delay_line_enable
 .ends

@@ -5,12 +5,12 @@
 + s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23
 + s24 s25 s26 s27 s28 s29 s30 s31
-+ g0 g1 g2 g3
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7
 + rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
 + rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23
 + rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
-+ col
++ col vpark
 
 * group switches, trunk on the shared middle diffusion
 * 52 um: 80 ohm at ss, top of span
@@ -18,6 +18,15 @@ xgroup0 trunk g0 seg0 vss sg13_lv_nmos w=52u l=0.26u ng=8
 xgroup1 trunk g1 seg1 vss sg13_lv_nmos w=52u l=0.26u ng=8
 xgroup2 trunk g2 seg2 vss sg13_lv_nmos w=52u l=0.26u ng=8
 xgroup3 trunk g3 seg3 vss sg13_lv_nmos w=52u l=0.26u ng=8
+
+* segment parks
+* A segment that is not joined sits at vpark, mid-span, so that a held cell's switch never
+* sees trunk, which falls to vss when the input leaves the span. 1 um: under 0.5 ns on
+* the segment.
+xsegpark0 seg0 gb0 vpark vss sg13_lv_nmos w=1u l=0.13u
+xsegpark1 seg1 gb1 vpark vss sg13_lv_nmos w=1u l=0.13u
+xsegpark2 seg2 gb2 vpark vss sg13_lv_nmos w=1u l=0.13u
+xsegpark3 seg3 gb3 vpark vss sg13_lv_nmos w=1u l=0.13u
 
 * cells
 xdummy0 vdd vss seg0 vss vss col vss sc_cell
