@@ -29,11 +29,13 @@ xbuf vdd 0 vin vbn trunk sf_buffer
 xarray vdd 0 trunk
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 + s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
-+ g0 g1 g2 g3
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15
 + rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23 rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
-+ vout sc_array
-xbias vdd 0 held vout vbn ro_bias
++ vout vpark sc_array
+xbias vdd 0 held vout vbn vpark
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23 rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
++ ro_bias
 cload vout 0 1p
 
 .control

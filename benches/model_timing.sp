@@ -48,7 +48,7 @@ xarray vdd 0 trunk
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 last
+save clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb0 gb1 gb2 gb3 last
 
 * A pseudo-transient operating point takes a fifth of the time that Newton with gmin
 * stepping takes here.
@@ -56,7 +56,7 @@ optran 0 0 0 10n 10u 0
 
 * both waves at the start point, with the time steps of the level benches
 tran 0.5n @end@ 0 5n
-wrdata model_edges.txt clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3
+wrdata model_edges.txt clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb0 gb1 gb2 gb3
 
 * first wave at a second control point as far as cell 8, for the slope of the step law
 alter vcontrol dc = @second@

@@ -46,8 +46,9 @@ xparkbottom vpark vss vss rppd w=0.5u l=50u b=0
 xparkdecouple vpark vss cap_cmim w=30u l=30u
 
 * any read
-* A wired NOR of the select lines, high while no cell is read. 20 uA pull-up, so that idle
-* rises within a few ns after a read.
+* A wired NOR of the select lines, high while no cell is read. The pull-up has its gate on
+* vss, not on the reference's mirror: idle swings the full supply, and its kick through a
+* mirror's gate-drain overlap upset the loop for tens of ns after every read edge.
 xany0 idle rsel0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xany1 idle rsel1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xany2 idle rsel2 vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -80,7 +81,7 @@ xany28 idle rsel28 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xany29 idle rsel29 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xany30 idle rsel30 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xany31 idle rsel31 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xidleload idle pg vdd vdd sg13_lv_pmos w=80u l=1u ng=8
+xidleload idle vss vdd vdd sg13_lv_pmos w=1u l=1u        ; about 20 uA, idle up within a few ns
 
 * column clamp
 * While no cell is read, a follower like a cell's, with its gate on vpark, carries the

@@ -162,10 +162,66 @@ gives it 2 ns to settle before its first cell tracks.
 
 A rising stop is captured on its own edge and resolved on the next falling
 clock edge. The launch gate then blocks the next rising edge, and the record
-is the wave launched at the last passed edge, so cell 0 samples between about
-10 ns before and 22 ns after the stop. held rises three clock periods after
-the first blocked edge, when no wave is still writing even at the slowest
-step. The cells are then read one at a time by raising their rsel.
+is the wave launched at the last passed edge. held rises three clock periods
+after the first blocked edge, when no wave is still writing even at the
+slowest step. The cells are then read one at a time by raising their rsel.
+
+Record window
+~~~~~~~~~~~~~
+
+The record's window against the stop depends on the stop's phase. Let the
+stop arrive a time φ after a rising clock edge (0 ≤ φ < 32 ns), let *H* be
+the clock's high time and *L* the delay from a rising clock edge to the
+sampling edge of cell 0. Cell 0 then samples at
+
+.. math::
+
+   t_0 = \begin{cases} L - \varphi & \varphi < H \text{ (stop while the clock is high)}\\
+   32\,\text{ns} + L - \varphi & \varphi \ge H \text{ (stop while the clock is low)}\end{cases}
+
+after the stop, and cell *i* samples *i* steps later. The window jumps by one
+clock period as the stop crosses the falling clock edge, and a stop within the
+resolving flip-flop's setup and hold time of that edge gets either window. The
+instant of the stop lies in the record for stop phases from *L* to *H*, a
+fraction (*H* − *L*)/32 ns of all phases. The table gives the two extremes at
+tt with L_TT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - High time *H*
+     - Earliest *t*\ :sub:`0`, stop just before the falling edge
+     - Latest *t*\ :sub:`0`, stop just after the falling edge
+     - Phases that hold the stop's instant
+   * - 12.8 ns
+     - EARLY128
+     - LATE128
+     - FRAC128
+   * - 16.0 ns
+     - EARLY160
+     - LATE160
+     - FRAC160
+   * - 19.2 ns
+     - EARLY192
+     - LATE192
+     - FRAC192
+
+The supported use is a stop that is synchronous with the clock, as a range
+gate is, raised at a fixed phase between *L* and *H* less the flip-flop's
+setup time. Every record then has the same window and holds the instant of
+the stop. A stop raised by the echo itself at a random phase loses the echo in
+most records. func stops 1 ns before and 1 ns after a falling clock edge, the
+earliest and the latest window, and reads both records back.
+
+Reads
+~~~~~
+
+A read depends on its own cell alone. While no select line is high, a clamp
+follower like a cell's, with its gate on the park level, carries the readout
+current, so vout waits at the centre read level. When held rises, a
+precharge of about 3 ns lifts vout from vss, where it sits while writing, and
+the clamp then holds it. The cells may therefore be read in any order, with
+any pause between reads, and the first read may start 10 ns after held rises.
 
 .. figure:: datasheet_timing.png
 
@@ -209,7 +265,13 @@ step. The cells are then read one at a time by raising their rsel.
      - held_timing row (func)
    * - First read after held
      - at least 10 ns
-     - design
+     - read_pause row
+   * - Pause between reads
+     - none, or any length
+     - read_pause row (100 ns and 1 us)
+   * - Read order
+     - any
+     - read_memory row
    * - Read slot
      - 15 ns a cell, vout sampled at its end
      - read_memory row

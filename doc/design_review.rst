@@ -200,17 +200,18 @@ the inl bench.
        drains during a read was not taken, because the followers then act
        as a minimum selector.
      - readmem at every corner, with the rows read_memory and
-       record_memory (at most 0.2% each); func, droop and inl write,
-       read every cell and re-arm before the frame that they judge; the
-       model's read memory coefficient, fitted at every corner.
+       record_memory (at most 0.2% each); the model's read memory
+       coefficient, fitted at every corner.
    * - 13
      - The inl bench judged the first frame after the operating point,
        which read 17 mV above the next capture against about 24 mV for
        every later step.
      - serious
-     - Every level-measuring bench writes, stops, reads every cell and
-       re-arms once before the frame that it judges. inl prints the step of
-       each capture.
+     - Every level-measuring bench first wrote, stopped, read every cell
+       and re-armed before the frame that it judged. Since finding 22 the
+       circuit starts every frame and every read from one state, and the
+       benches judge the first frame after the operating point. inl prints
+       the step of each capture.
      - inl at every corner.
    * - 14
      - The vctrl search started every corner from the tt row of the delay
@@ -279,3 +280,104 @@ the inl bench.
      - One definition, benches/vctrl_search.sp, is included by every deck
        that needs a 1.0 ns step.
      - dltune, tstep, func, inl, droop and sheet_power.
+
+Drawn circuit
+-------------
+
+The landed design was read as at a design review (every circuit, the benches
+of every binding row, the model bench, the layout script and the extracted
+array), by reading and hand calculation. Scratch copies of readmem and
+array_hold, and bw on the extracted array with the trunk's computed
+resistance inserted, measured the cases below. Findings 27, 28 and 32 concern
+the waveform model and the tracking across the span, and are listed in
+``signoff/pending`` until the model's rework covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 22
+     - The first read after held and a read after a pause were never
+       judged, because every level bench read a warm-up cell first. col
+       starts at vss when held rises and drifts toward vdd while no cell is
+       selected, so a top cell read 10 ns after held came out 51.6 mV low at
+       ss_cold, and a read after a 100 ns or 1 us pause 0.66 to 0.72 mV high
+       at tt.
+     - serious
+     - While no select line is high, a clamp follower with its gate on the
+       park level carries the readout current, so col waits at the centre
+       read level with the source saturated. A precharge of about 3 ns
+       brings col up from vss when held rises. The any-read signal is a
+       wired NOR of the select lines in ro_bias, pulled up by a PMOS whose
+       gate is on vss. The warm-up reads are gone from func, inl and droop.
+     - readmem at every corner: the first read 10 ns after held and reads
+       after 100 ns and 1 us pauses, at both ends of the span, against the
+       same cell read back to back (own row read_pause, at most 0.5 mV).
+       func, inl and droop read with no warm-up.
+   * - 23
+     - trunk, col and each segment were single thin Metal2 tracks (about 88,
+       85 and 30 Ohm), which the capacitance-only extraction hides. With the
+       trunk's resistance inserted, bw fell to 344 MHz at ss.
+     - serious
+     - trunk, col and the segments are drawn as wide stacked straps fed near
+       their middle, each with a few Ohm. layout/README.md lists every long
+       track with its squares and resistance. The extraction stays
+       capacitance only.
+     - bw at ss and ss_cold and readmem at ss_cold on the extracted array
+       with each track's computed resistance inserted, outside CI, for the
+       old and the new drawing (Runs outside CI, section Track resistance).
+       func prints the spread of the cells' read offsets at every corner.
+   * - 24
+     - Held cells leaked through their switches once the input left the
+       span after the stop, because the floating segments followed trunk
+       through the off group switches: 82 mV of droop at ff and 125 C with
+       trunk at 0 V, on the array alone.
+     - serious
+     - A segment that is not joined is parked at vpark by a 1 um NMOS driven
+       by the inverse of its group enable, drawn beside its group switch.
+     - droop with the input after the stop in the span, at its bottom,
+       0.25 V below it and at 0 V, and array_hold with trunk at the top, at
+       the bottom and at 0 V, every corner at 125 C.
+   * - 25
+     - The record's window against the stop moves by a whole clock period
+       with the stop's phase, and the documents did not say so.
+     - serious
+     - The README and the datasheet give the window as a function of the
+       stop's phase and the clock's high time, and name a stop synchronous
+       with the clock as the supported use.
+     - func stops 1 ns before and 1 ns after a falling clock edge (the
+       earliest and the latest window) and reads both records back.
+   * - 26
+     - readmem judged a mid-span cell of a three-cell record, while the
+       model's fit from full records gave a read memory of -0.30% at
+       ss_cold.
+     - serious
+     - readmem writes every cell, its levels spread over the span, and
+       reads each end of the span right after the other end, both ways.
+       Design failures, section Bias and readout, gives the cause of the
+       disagreement.
+     - readmem at every corner (read_memory, record_memory).
+   * - 29
+     - A noise figure that rests on an rppd resistor needs the resistor to
+       make noise in .noise.
+     - moderate
+     - An rppd of 1 um by 13.2 um gives 7.68 nV per root Hz at 10 kHz with
+       the kit's models, against 7.57 for an ideal resistor. No action.
+     - noise at every corner, which includes the reference's rppd.
+   * - 30
+     - The vctrl search tuned the first wave from idle, while the record is
+       a steady-state wave, and the second wave came out 0.9955 ns at tt.
+     - moderate
+     - The search tunes the second of two waves launched 32 ns apart with the
+       clock's high time, as the memory writes.
+     - dltune at every corner (step_tuning and second_wave_step).
+   * - 31
+     - inl judged 8 of 32 cells.
+     - moderate
+     - FILLED_BY_INL
+     - inl at every corner.

@@ -36,6 +36,10 @@ EDGE_FRACTIONS = (0.03, 0.1, 0.3, 0.5, 0.7, 0.9, 0.97)
 # is far from it in the record and the read memory is told apart from the read gain.
 READ_ORDER = tuple(int(f"{cell:05b}"[::-1], 2) for cell in range(32))
 
+# The record is read a second time in the opposite order, so that every cell is read after
+# two different cells and the read memory comes from the difference of its two reads.
+READ_ORDERS = (READ_ORDER, READ_ORDER[::-1])
+
 
 def pwl(points):
     text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
@@ -90,7 +94,8 @@ def pulse_shape(time, values, rise, fall, supply, origin, reach=0.6e-9):
 
 
 def timing_fit(folder, vctrl):
-    names = ["time", "clk"] + [f"s{cell}" for cell in range(32)] + [f"g{group}" for group in range(4)]
+    names = (["time", "clk"] + [f"s{cell}" for cell in range(32)] + [f"g{group}" for group in range(4)]
+             + [f"gb{group}" for group in range(4)])
     edges = fit.read_columns(folder / "model_edges.txt", names)
     second = fit.read_columns(folder / "model_second.txt", ["time", "clk", "s0", "s8"])
     half = float(simulate.environment()["vdd"]) / 2
@@ -134,6 +139,15 @@ def timing_fit(folder, vctrl):
             raise FitError(f"{name}: no rise and fall in the second wave")
         shapes[name] = pulse_shape(time, edges[name], rise[-1], fall[-1], supply, clocks[1])
 
+        # a segment park enable falls as its group joins, so its shape is taken upside down
+        name = f"gb{group}"
+        fall = fit.crossings(time, edges[name], half, False)
+        rise = fit.crossings(time, edges[name], half, True)
+        if len(rise) == 0 or len(fall) == 0 or rise[-1] < fall[-1]:
+            raise FitError(f"{name}: no fall and rise in the second wave")
+        shape = pulse_shape(time, supply - edges[name], fall[-1], rise[-1], supply, clocks[1])
+        shapes[name] = [(when, supply - level) for when, level in shape]
+
     return {
         "vctrl_ref": (reference, "V", "vctrl of the timing run, the delay table's point for a 1.0 ns step"),
         "step_ref": (reference_step, "s", "mean sampling step at vctrl_ref"),
@@ -165,20 +179,21 @@ def edge_shape(time, values, low, high, supply):
 def strobe_sources(shapes, launches):
     lines = []
     for name, shape in shapes.items():
-        points = [(0.0, 0.0)]
+        points = [(0.0, shape[0][1])]
         for launch in launches:
             points += [(launch + when, value) for when, value in shape]
-            points.append((launch + shape[-1][0] + 1e-12, 0.0))
+            points.append((launch + shape[-1][0] + 1e-12, shape[-1][1]))
         lines.append(source(name, f"{name}src", points, 50, name))
     return "\n".join(lines)
 
 
-def select_sources(record_starts, order=tuple(range(32))):
+def select_sources(record_starts, order=tuple(range(32)), orders=None):
+    orders = orders or [order] * len(record_starts)
     lines = []
     for cell in range(32):
         points = [(0.0, 0.0)]
-        for start in record_starts:
-            begin = start + order.index(cell) * SLOT
+        for start, sequence in zip(record_starts, orders):
+            begin = start + sequence.index(cell) * SLOT
             points += [(begin, 0.0), (begin + 0.3e-9, "vdd"), (begin + 14.4e-9, "vdd"), (begin + 14.7e-9, 0.0)]
         lines.append(select_source(cell, points))
     return "\n".join(lines)
@@ -252,8 +267,8 @@ def array_deck(folder, paths, centre, shapes, p):
     held_words = f"0 0 {held:.6e} 0 {held + 0.1e-9:.6e} {{vdd}}"
     holds = [simulate.hold_node(paths["netlist"], cell) for cell in range(32)]
     values = dict(paths, input=pwl(points), held=held_words, strobes=strobe_sources(shapes, written),
-                  selects=select_sources([read], READ_ORDER), holds=" ".join(holds),
-                  end=f"{read + 32 * SLOT + 1e-9:.6e}")
+                  selects=select_sources([read, read + 32 * SLOT], orders=READ_ORDERS), holds=" ".join(holds),
+                  end=f"{read + 64 * SLOT + 1e-9:.6e}")
     deck = simulate.render("model_array.sp", folder, values)
     plan = {"points": points, "launches": launches, "levels": levels, "stop": stop, "read": read,
             "holds": holds, "held": held}
@@ -354,18 +369,25 @@ def array_fit(folder, plan, centre, p):
     found["droop_level"] = (level, "1/s", "change of droop_rate per volt of held level")
     p = extend(p, found)
 
-    # read transfer and read memory from the reads of the triangle frame
-    slots = np.array([READ_ORDER.index(cell) for cell in range(32)])
-    read_times = plan["read"] + SLOT * slots + READ_SAMPLE
-    reads = fit.sample(time, data["vout"], read_times)
-    kept = model.droop(held[-1], read_times - instants, p)
+    # read transfer and read memory from the two readouts of the triangle frame
+    reads, kept, previous = [], [], []
+    for number, order in enumerate(READ_ORDERS):
+        slots = np.array([order.index(cell) for cell in range(32)])
+        read_times = plan["read"] + SLOT * (32 * number + slots) + READ_SAMPLE
+        reads.append(fit.sample(time, data["vout"], read_times))
+        kept.append(model.droop(held[-1], read_times - instants, p))
+    reads, kept = np.array(reads), np.array(kept)
+    for number, order in enumerate(READ_ORDERS):
+        before = [reads[number][order[slot - 1]] for slot in range(1, 32)]
+        first = reads[number - 1][READ_ORDERS[number - 1][-1]] if number else reads.mean()
+        previous.append(np.array([([first] + before)[order.index(cell)] for cell in range(32)]))
+    previous = np.array(previous)
 
-    # The first read has no read before it, so it is taken against the read offset.
-    previous = np.array([reads[READ_ORDER[slot - 1]] if slot else reads.mean() for slot in slots])
-    first = READ_ORDER[0]
+    # The first read of the record has no read before it, so it is taken against the read
+    # offset, as the clamp holds col near it.
     for _ in range(2):
-        offset, gain, curvature, memory = fit.readout(kept, reads, previous, hold_centre)
-        previous[first] = offset
+        offset, gain, curvature, memory = fit.readout_twice(kept, reads, previous, hold_centre)
+        previous[0][READ_ORDER[0]] = offset
     found.update({
         "read_offset": (offset, "V", "read level of a cell held at hold_centre"),
         "read_gain": (gain, "1", "read level per volt of held level"),

@@ -162,20 +162,35 @@ def droop_law(held, later, since, centre):
     return rate, level
 
 
-def readout(held, reads, previous, hold_centre):
-    """Read transfer with a shared gain and curvature, and the read memory, by least squares.
+def readout_twice(held, reads, previous, hold_centre):
+    """Read transfer and read memory from a record read twice, each cell after another cell.
 
-    previous holds the read before each read. The memory is taken against the read level
-    at hold_centre, which is the offset returned.
+    Rows of held, reads and previous are the two readouts, columns the cells. The memory
+    comes from the difference of each cell's two reads, so that an offset of its own, which
+    a single readout can't tell from the read before it, cancels. The transfer is then
+    fitted to both readouts with the memory taken out.
     """
     held = np.asarray(held, dtype=float)
     reads = np.asarray(reads, dtype=float)
     previous = np.asarray(previous, dtype=float)
+    if held.ndim != 2 or held.shape[0] != 2 or held.shape != reads.shape or held.shape != previous.shape:
+        raise FitError("two readouts of the same cells are needed, as rows of equal length")
+    if held.shape[1] < 8:
+        raise FitError("the read fit needs eight cells or more")
+    moved = previous[1] - previous[0]
+    if np.ptp(moved) < 1e-3:
+        raise FitError("the reads before each cell do not differ between the readouts")
     offset = held - hold_centre
-    design = np.column_stack([np.ones_like(offset), offset, offset ** 2, previous])
-    if len(reads) < 8 or np.linalg.matrix_rank(design) < 4:
-        raise FitError("the reads do not tell the read gain, curvature and memory apart")
-    (constant, gain, curvature, memory), *_ = np.linalg.lstsq(design, reads, rcond=None)
+    if np.ptp(offset) < 1e-3:
+        raise FitError("the read fit needs cells at more than one level")
+
+    gain = 1.0
+    for _ in range(3):
+        change = reads[1] - reads[0] - gain * (held[1] - held[0])
+        (drift, memory), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(moved), moved]), change, rcond=None)
+        plain = reads - memory * previous - drift * np.array([[0.0], [1.0]])
+        design = np.column_stack([np.ones(offset.size), offset.ravel(), offset.ravel() ** 2])
+        (constant, gain, curvature), *_ = np.linalg.lstsq(design, plain.ravel(), rcond=None)
     return constant / (1 - memory), gain, curvature, memory
 
 

@@ -86,28 +86,58 @@ def test_droop_law_recovers_rate_and_level():
     assert level == pytest.approx(5.0)
 
 
-def test_readout_recovers_gain_curvature_and_memory():
+def twice_read(held, cell_offsets, memory, drift=0.0):
+    """Two readouts of a record, in bit-reversed order and back, with a read memory."""
+    order = [int(f"{cell:05b}"[::-1], 2) for cell in range(32)]
+    orders = [order, order[::-1]]
+    reads = np.zeros((2, 32))
+    previous = np.zeros((2, 32))
+    last = 0.9
+    for number, sequence in enumerate(orders):
+        for cell in sequence:
+            offset = held[number][cell] - 0.26
+            previous[number][cell] = last
+            reads[number][cell] = (0.9 + 0.95 * offset + 0.2 * offset ** 2 + cell_offsets[cell]
+                                   + memory * (last - 0.9) + drift * number)
+            last = reads[number][cell]
+    return reads, previous
+
+
+def test_readout_twice_recovers_gain_curvature_and_memory():
     generator = np.random.default_rng(1)
-    held = 0.26 + 0.1 * generator.uniform(-1, 1, 32)
-    reads = np.zeros(32)
-    previous = np.full(32, 0.9)
-    for cell in range(32):
-        if cell:
-            previous[cell] = reads[cell - 1]
-        offset = held[cell] - 0.26
-        reads[cell] = 0.9 + 0.95 * offset + 0.2 * offset ** 2 + 0.002 * (previous[cell] - 0.9)
-    offset, gain, curvature, memory = fit.readout(held, reads, previous, 0.26)
-    assert offset == pytest.approx(0.9)
-    assert gain == pytest.approx(0.95)
-    assert curvature == pytest.approx(0.2)
-    assert memory == pytest.approx(0.002)
+    level = 0.26 + 0.1 * generator.uniform(-1, 1, 32)
+    held = np.array([level, level - 20e-6])
+    reads, previous = twice_read(held, np.zeros(32), 0.002)
+    offset, gain, curvature, memory = fit.readout_twice(held, reads, previous, 0.26)
+    assert offset == pytest.approx(0.9, abs=1e-6)
+    assert gain == pytest.approx(0.95, rel=1e-3)
+    assert curvature == pytest.approx(0.2, rel=1e-2)
+    assert memory == pytest.approx(0.002, rel=1e-3)
     inverted = 0.9 - (reads - 0.9)
-    assert fit.readout(held, inverted, previous, 0.26)[1] == pytest.approx(-0.95, rel=0.01)
+    assert fit.readout_twice(held, inverted, 0.9 - (previous - 0.9), 0.26)[1] == pytest.approx(-0.95, rel=0.01)
 
 
-def test_readout_needs_levels_that_differ():
+def test_readout_twice_keeps_cell_offsets_out_of_the_memory():
+    generator = np.random.default_rng(2)
+    level = 0.26 + 0.1 * generator.uniform(-1, 1, 32)
+    held = np.array([level, level])
+    cell_offsets = 0.3e-3 * generator.standard_normal(32)
+    for memory in (-0.001, 0.003):
+        reads, previous = twice_read(held, cell_offsets, memory, drift=0.2e-3)
+        assert fit.readout_twice(held, reads, previous, 0.26)[3] == pytest.approx(memory, abs=2e-5)
+
+
+def test_readout_twice_refuses_what_cannot_tell_the_memory():
+    held = np.full((2, 32), 0.3)
     with pytest.raises(FitError):
-        fit.readout(np.full(32, 0.26), np.full(32, 0.9), np.full(32, 0.9), 0.26)
+        fit.readout_twice(held, np.full((2, 32), 0.9), np.full((2, 32), 0.9), 0.26)
+    with pytest.raises(FitError):
+        fit.readout_twice(np.full(32, 0.3), np.full(32, 0.9), np.full(32, 0.9), 0.26)
+    generator = np.random.default_rng(3)
+    level = 0.26 + 0.1 * generator.uniform(-1, 1, 32)
+    reads, previous = twice_read(np.array([level, level]), np.zeros(32), 0.002)
+    with pytest.raises(FitError):
+        fit.readout_twice(np.array([level, level]), reads, np.array([previous[0], previous[0]]), 0.26)
 
 
 def test_tracking_finds_the_minimum_and_refuses_the_range_edge():

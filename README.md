@@ -73,9 +73,32 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 
 The clock runs at 31.25 MHz, so one frame lasts 32 ns. Its high time must lie between 12.8 and 19.2 ns. While writing, every rising clock edge passes the launch gate as `start`, and a wave runs down the delay line. Cell i samples on the rising edge of tap i, and tracks from tap i-3. Group g is joined from tap 8g-5 to tap 8g+8 by a reset-dominant latch, so the group timing does not depend on the clock's high time.
 
-A rising `stop` is captured on its own edge and resolved by one flip-flop on the falling clock edge, which leaves half a period for metastability to settle. The launch gate then blocks the next rising edge. The record is the wave launched at the last passed edge, which lies between 16 ns before and 16 ns after the stop, so cell 0 samples between about 10 ns before and 22 ns after the stop. `held` rises three clock periods after the first blocked edge. Cell i is then read by raising `rsel` i for 15 ns into 1 pF on `vout`. A low `rst_n` clears `held` and the captured stop and returns the memory to writing.
+A rising `stop` is captured on its own edge and resolved by one flip-flop on the falling clock edge, which leaves half a period for metastability to settle. The launch gate then blocks the next rising edge, and the record is the wave launched at the last passed edge. Its window against the stop therefore moves with the stop's phase, as given below. `held` rises three clock periods after the first blocked edge. Cell i is then read by raising `rsel` i for 15 ns into 1 pF on `vout`. A low `rst_n` clears `held` and the captured stop and returns the memory to writing.
 
-A read does not depend on what was read before it. The readout source and its diode are a 1:1 pair, so the source's gate settles within a slot, and each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. In readmem a read moves by at most 0.053% of the previous read's level (ss_cold) and a record's first read by at most 0.043% of the previous record's last read (ff). The first read after held, 10 ns after it, settles like any other. Every bench that judges levels still writes, stops, reads every cell and re-arms once before the frame that it judges, as the memory runs in a system.
+### Record window
+
+Let the stop arrive φ after a rising clock edge (0 ≤ φ < 32 ns), let H be the clock's high time and L the delay from a rising clock edge to the sampling edge of cell 0 (6.2 ns at tt at a 1.0 ns step). Cell 0 then samples at
+
+- t0 = L − φ after the stop, for a stop while the clock is high (φ < H),
+- t0 = 32 ns + L − φ after the stop, for a stop while the clock is low (φ ≥ H),
+
+and cell i samples i ns later. The window thus jumps by one clock period as the stop crosses the falling clock edge. A stop within the resolving flip-flop's setup and hold time of that edge gets either window. At tt (L = 6.2 ns):
+
+| High time H | Earliest t0 (stop just before the falling edge) | Latest t0 (stop just after it) | Stop phases whose instant lies in the record |
+|---|---|---|---|
+| 12.8 ns | −6.6 ns | 25.4 ns | 6.2 to 12.8 ns, 21% of phases |
+| 16.0 ns | −9.8 ns | 22.2 ns | 6.2 to 16.0 ns, 31% of phases |
+| 19.2 ns | −13.0 ns | 19.0 ns | 6.2 to 19.2 ns, 41% of phases |
+
+The supported use is a stop that is synchronous with the clock (a range gate), raised at a fixed phase between L and H less the flip-flop's setup time, so that every record has the same window and holds the instant of the stop. A stop raised by the echo itself at a random phase misses the echo in most records. func runs its stop 1 ns before and 1 ns after a falling clock edge, the earliest and the latest window, and reads both records back.
+
+### Reads
+
+A read depends on its own cell alone, whatever was read before it, in any order and after any pause. While no `rsel` is high, a wired NOR of the select lines in ro_bias turns on a clamp follower, a follower like a cell's whose gate sits on the park level (vpark, about 0.24 V at tt), which carries the readout current, so `vout` waits at the centre read level with the readout source saturated. When `held` rises, `vout` comes up from vss, where it sits while writing, through a precharge of about 3 ns, and the clamp then holds it. Each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. The first read may start 10 ns after `held`. readmem judges a cell at each end of the span read right after the other end (read_memory), a record's first read after the previous record's last (record_memory), and the first read after `held` and reads after pauses of 100 ns and 1 us against the same cell read back to back (read_pause, at most 0.5 mV). The level benches (func, inl, droop) read with no warm-up: their first read is the first read of the record.
+
+### Hold
+
+A segment that is not joined is parked at vpark by a small NMOS whose gate is the inverse of its group enable, so while the record is held no cell's switch sees the trunk, which follows the input and falls to vss once the input leaves the span below. droop and array_hold run the input after the stop in the span, at its bottom, 0.25 V below it and at 0 V.
 
 The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates one wave a try, at most three.
 
