@@ -6,22 +6,27 @@ gavel-strobe array_hold: held cells of the array alone, 500 ns after each strobe
 .param tgroup = 150p
 .param low = 0.15
 .param high = 0.36
+.param tmove = 37n
 .csparam ttap0 = {ttap0}
+.csparam low = {low}
+.csparam high = {high}
+.csparam tmove = {tmove}
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * cell span through the buffer's output resistance
-* Cells are written in blocks of four at both ends of the span. Segments 0 and 1 are
-* left floating at the top and segments 2 and 3 at the bottom, and the input stays at
-* the bottom, so both ends of the span are held against a segment at the other end.
+* Cells are written in blocks of four at both ends of the span. Once the last strobe has
+* fallen, trunk moves to the level of each case: the bottom of the span, its top, and 0 V,
+* where the buffer sits once the input is about 0.2 V below the span.
 vtrunk trunksrc 0 pwl(0 {low}
 + {ttap0 + 3.1n} {low} {ttap0 + 3.3n} {high}
 + {ttap0 + 7.1n} {high} {ttap0 + 7.3n} {low}
 + {ttap0 + 11.1n} {low} {ttap0 + 11.3n} {high}
 + {ttap0 + 19.1n} {high} {ttap0 + 19.3n} {low}
 + {ttap0 + 23.1n} {low} {ttap0 + 23.3n} {high}
-+ {ttap0 + 27.1n} {high} {ttap0 + 27.3n} {low})
++ {ttap0 + 27.1n} {high} {ttap0 + 27.3n} {low}
++ {ttap0 + tmove} {low} {ttap0 + tmove + 0.2n} {low})
 rtrunk trunksrc trunk 30
 
 * strobes through the driver's resistance, cell i tracking from tap i-3 to tap i
@@ -134,27 +139,65 @@ set num_threads=1
 save xarray.xcell0.hold xarray.xcell1.hold xarray.xcell2.hold xarray.xcell3.hold xarray.xcell4.hold xarray.xcell5.hold xarray.xcell6.hold xarray.xcell7.hold xarray.xcell8.hold xarray.xcell9.hold xarray.xcell10.hold xarray.xcell11.hold xarray.xcell12.hold xarray.xcell13.hold xarray.xcell14.hold xarray.xcell15.hold xarray.xcell16.hold xarray.xcell17.hold xarray.xcell18.hold xarray.xcell19.hold xarray.xcell20.hold xarray.xcell21.hold xarray.xcell22.hold xarray.xcell23.hold xarray.xcell24.hold xarray.xcell25.hold xarray.xcell26.hold xarray.xcell27.hold xarray.xcell28.hold xarray.xcell29.hold xarray.xcell30.hold xarray.xcell31.hold
 
 let tstop = ttap0 + 536n
-tran 20p $&tstop
+let t1 = ttap0 + 3.1n
+let t2 = ttap0 + 3.3n
+let t3 = ttap0 + 7.1n
+let t4 = ttap0 + 7.3n
+let t5 = ttap0 + 11.1n
+let t6 = ttap0 + 11.3n
+let t7 = ttap0 + 19.1n
+let t8 = ttap0 + 19.3n
+let t9 = ttap0 + 23.1n
+let t10 = ttap0 + 23.3n
+let t11 = ttap0 + 27.1n
+let t12 = ttap0 + 27.3n
+let t13 = ttap0 + tmove
+let t14 = ttap0 + tmove + 0.2n
 
-* change from 0.5 ns after each strobe falls, past its pedestal, to 500 ns after
+* trunk after the wave, one run a case
+set cases = ( bottom top zero )
+let levels = vector(3)
+let levels[0] = low
+let levels[1] = high
+let levels[2] = 0
 let worst = 0
 let worstcell = -1
-let index = 0
-foreach node xarray.xcell0.hold xarray.xcell1.hold xarray.xcell2.hold xarray.xcell3.hold xarray.xcell4.hold xarray.xcell5.hold xarray.xcell6.hold xarray.xcell7.hold xarray.xcell8.hold xarray.xcell9.hold xarray.xcell10.hold xarray.xcell11.hold xarray.xcell12.hold xarray.xcell13.hold xarray.xcell14.hold xarray.xcell15.hold xarray.xcell16.hold xarray.xcell17.hold xarray.xcell18.hold xarray.xcell19.hold xarray.xcell20.hold xarray.xcell21.hold xarray.xcell22.hold xarray.xcell23.hold xarray.xcell24.hold xarray.xcell25.hold xarray.xcell26.hold xarray.xcell27.hold xarray.xcell28.hold xarray.xcell29.hold xarray.xcell30.hold xarray.xcell31.hold
-  let theld = ttap0 + index * 1n + 0.5n
-  let tlater = theld + 499.5n
-  meas tran held find v($node) at=$&theld
-  meas tran later find v($node) at=$&tlater
-  let change = abs(later - held)
-  if change > worst
-    let worst = change
-    let worstcell = index
+let caseindex = 0
+foreach case $cases
+  let level = const.levels[const.caseindex]
+  alter @vtrunk[pwl] = [ 0 $&low $&t1 $&low $&t2 $&high $&t3 $&high $&t4 $&low $&t5 $&low $&t6 $&high $&t7 $&high $&t8 $&low $&t9 $&low $&t10 $&high $&t11 $&high $&t12 $&low $&t13 $&low $&t14 $&level ]
+  * A 0.2 ns step reads within 0.04 mV of a 20 ps one (ff, schematic) in a quarter of the time.
+  tran 0.2n $&tstop
+
+  * change from 0.5 ns after each strobe falls, past its pedestal, to 500 ns after
+  * A measure that fails keeps its old value, so both are set out of range first.
+  let caseworst = 0
+  let index = 0
+  foreach node xarray.xcell0.hold xarray.xcell1.hold xarray.xcell2.hold xarray.xcell3.hold xarray.xcell4.hold xarray.xcell5.hold xarray.xcell6.hold xarray.xcell7.hold xarray.xcell8.hold xarray.xcell9.hold xarray.xcell10.hold xarray.xcell11.hold xarray.xcell12.hold xarray.xcell13.hold xarray.xcell14.hold xarray.xcell15.hold xarray.xcell16.hold xarray.xcell17.hold xarray.xcell18.hold xarray.xcell19.hold xarray.xcell20.hold xarray.xcell21.hold xarray.xcell22.hold xarray.xcell23.hold xarray.xcell24.hold xarray.xcell25.hold xarray.xcell26.hold xarray.xcell27.hold xarray.xcell28.hold xarray.xcell29.hold xarray.xcell30.hold xarray.xcell31.hold
+    let theld = ttap0 + index * 1n + 0.5n
+    let tlater = theld + 499.5n
+    let held = 10
+    let later = -10
+    meas tran held find v($node) at=$&theld
+    meas tran later find v($node) at=$&tlater
+    let change = abs(later - held)
+    if change > caseworst
+      let caseworst = change
+    end
+    if change > const.worst
+      let const.worst = change
+      let const.worstcell = index
+    end
+    let index = index + 1
   end
-  let index = index + 1
+
+  let casemv = 1000 * caseworst
+  echo "droop_{$case}_mv = $&casemv"
+  let const.caseindex = const.caseindex + 1
 end
 
-let droop_mv = 1000 * worst
-echo "worst_cell = $&worstcell"
+let droop_mv = 1000 * const.worst
+echo "worst_cell = $&const.worstcell"
 echo "droop_mv = $&droop_mv"
 .endc
 .end

@@ -2,8 +2,10 @@ gavel-strobe model array: held levels, tracking and reads of the array with its 
 .include @header@
 .include @netlist@
 
-* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
-.option reltol=3e-4
+* The read memory is a change of under 0.1 mV between two reads, below the settling error
+* of a looser run. At ss_cold the same run gave a read memory of -0.40% at reltol 3e-4 with
+* the step free up to 5 ns, -0.16% at 1e-4, and +0.06% at 1e-4 with a 0.2 ns step, where
+* readmem reads 0.06% for a downward read.
 
 * The follower drains float in the operating point, where every group enable is low.
 .option rshunt=1e12
@@ -41,7 +43,7 @@ cload vout 0 1p
 .control
 set num_threads=1
 save vout @holds@
-tran 0.5n @end@ 0 5n
+tran 0.1n @end@ 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata model_array.txt vout @holds@

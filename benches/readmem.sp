@@ -196,7 +196,10 @@ let pattern[point] = 3 * trecord
 let pattern[point + 1] = $vcm
 alter @vin[pwl] = pattern
 
-tran 0.5n 2910n 0 5n
+* The reads settle as slow exponentials, and a large time step ends them early: at ss_cold
+* the top read after the bottom one came out 0.004% with the step free up to 5 ns, 0.22%
+* with 0.2 ns, and the same with 0.05 ns or at reltol 1e-5.
+tran 0.1n 2910n 0 0.2n
 
 * reads at the end of their slots
 let at = vector(19)

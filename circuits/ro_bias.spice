@@ -30,7 +30,9 @@ xmn3 vbn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=16  ; reference diode, 1 uA/um
 * source falls into triode, and its channel charge kicks the gate when held rises.
 xinvp heldb held vdd vdd sg13_lv_pmos w=2u l=0.13u    ; drives the switch gates in a few ns
 xinvn heldb held vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates in a few ns
-xmn4 pr ng vss vss sg13_lv_nmos w=120u l=0.5u ng=24   ; readout current, about 180 uA at tt in startup; under 8 xmn1 for DIBL
+* At ss_cold a top read after a bottom one settled slower than a read slot with 120 um
+* (89 uA there, 0.22% of the previous read left), so the source carries a quarter more.
+xmn4 pr ng vss vss sg13_lv_nmos w=150u l=0.5u ng=30   ; readout current, about 230 uA at tt; under 8 xmn1 for DIBL
 xmp5 pr pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; own diode keeps col steps off the loop
 xmp4 src pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 1:1, so pr settles within a read slot
 xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, wide for headroom at the top of the span
@@ -84,11 +86,11 @@ xany31 idle rsel31 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xidleload idle vss vdd vdd sg13_lv_pmos w=1u l=1u        ; about 20 uA, idle up within a few ns
 
 * column clamp
-* While no cell is read, a follower like a cell's, with its gate on vpark, carries the
-* readout current, so col waits at the centre read level with the source saturated. A
-* read then starts from one column state, whatever was read before and however long ago.
-xclampfollow clampdrain vpark col col sg13_lv_pmos w=32u l=0.13u ng=8
-xclampselect clampdrain idle vss vss sg13_lv_nmos w=2u l=0.13u
+* While no cell is read, a follower with its gate on vpark carries the readout current, so
+* col waits near the centre read level with the source saturated. A read then starts from
+* one column state, whatever was read before and however long ago.
+xclampfollow clampdrain vpark col col sg13_lv_pmos w=8u l=0.13u ng=2   ; a quarter of a cell's, less load on col
+xclampselect clampdrain idle vss vss sg13_lv_nmos w=2u l=0.13u         ; as a cell's select
 
 * column precharge
 * col waits at vss while writing, and the source alone takes up to 20 ns to bring it to a

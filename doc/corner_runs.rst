@@ -178,3 +178,84 @@ The mean step of the recorded wave is 1.4 to 4.3 ps shorter than at
 ss_cold and fs_cold were not run at 19.2 ns.
 
 The overload and clock runs were made with the 32 um follower.
+
+Track resistance
+----------------
+
+The extraction of sc_array is capacitance only, so the resistance of its
+long tracks was inserted by hand into copies of the extracted netlist. The
+bw deck that ``signoff sim signoff/gavel_strobe.toml bw`` writes in each
+drawing's own tree for ss and for ss_cold, and the readmem deck for
+ss_cold, were copied with their ``cells.spice``, and the sc_array
+subcircuit in the copy was rewritten. Every device terminal on trunk, a
+segment or col was moved to its own tap on a resistor ladder, every wiring
+capacitance of those nets was shared equally among the taps, and a
+capacitance to one cell's net was placed at that cell's tap. sc_array is the extracted layout and every other block is
+the schematic.
+
+The drawing before the straps (commit 0ab4f5f, with its own circuits and
+benches, before the segment parks) got the resistance of its Metal2
+tracks:
+
+- trunk (0.5 um, fed at the left end of the row) with 16.0 Ohm to group
+  switch 0 and 23.9 Ohm between group switches,
+- each segment (0.4 um) with 3.74 Ohm a cell pitch from its group
+  switch's riser, 30 Ohm end to end,
+- col (0.6 um, fed at the left end) with 2.49 Ohm a cell pitch, 84.8 Ohm
+  end to end,
+- in one more run, the vias of each group switch as well, 21.7 Ohm on its
+  trunk side and 21.0 Ohm on its segment side (one Via1 a diffusion and
+  two single Via2).
+
+The drawing with the straps got the figures given in the notes of the
+layout folder:
+
+- trunk with 0.40 Ohm from the feed to group switches 1 and 2, 0.80 Ohm on
+  to group switches 0 and 3, and 0.70 Ohm into the diffusions of each
+  switch,
+- each segment with 0.70 Ohm from the switch's diffusions to the straps,
+  then 0.47 Ohm a cell pitch along Metal2, Metal3 and Metal4 together,
+- col with 0.046 Ohm a cell pitch along the TopMetal1 and TopMetal2 strap
+  from the middle of the row, 2.23 Ohm down each cell's riser, and the
+  Metal2 col track as a second ladder of 1.87 Ohm a cell pitch.
+
+bw joins group 3 and judges cell 29, so its path crosses the trunk to the
+farthest group switch in both drawings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing, resistance inserted
+     - bw, ss
+     - bw, ss_cold
+   * - before the straps, none
+     - 419.0 MHz
+     - 493.0 MHz
+   * - before the straps, trunk only
+     - 343.6 MHz
+     - 390.6 MHz
+   * - before the straps, trunk, segments and col
+     - 342.1 MHz
+     - 388.6 MHz
+   * - before the straps, tracks and switch vias
+     - 315.8 MHz
+     - 354.8 MHz
+   * - with the straps, none
+     - 415.4 MHz
+     - 487.2 MHz
+   * - with the straps, tracks and switch vias
+     - 412.6 MHz
+     - 483.4 MHz
+
+The trunk-only runs reproduce the review's 344 and 392 MHz. With the
+straps, the bandwidth row keeps 62 MHz above the specification's 350 MHz
+at ss once the resistance is counted, and the resistance costs 0.7% of
+the bandwidth at ss against 18% before. Without resistance, the drawing
+with the straps and the segment parks reads 0.9% lower at ss than the one
+before, from the capacitance that they add.
+
+readmem at ss_cold on the drawing before the straps gives a read memory of
+0.0526% and a record memory of 0.0325% without resistance, and 0.0557% and
+0.0344% with its trunk, segments and col inserted. readmem was not run on
+the drawing with the straps here. The runs took 6 to 33 s of CPU for bw
+and 80 to 108 s for readmem.

@@ -325,7 +325,9 @@ the waveform model and the tracking across the span, and are listed in
        trunk's resistance inserted, bw fell to 344 MHz at ss.
      - serious
      - trunk, col and the segments are drawn as wide stacked straps fed near
-       their middle, each with a few Ohm. layout/README.md lists every long
+       their middle: 1.9 Ohm from the trunk's feed to the farthest group
+       switch, 2.8 Ohm along a segment, 0.73 Ohm along col plus 3.1 Ohm in
+       each cell's own riser. The notes of the layout folder list every long
        track with its squares and resistance. The extraction stays
        capacitance only.
      - bw at ss and ss_cold and readmem at ss_cold on the extracted array

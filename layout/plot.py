@@ -1,4 +1,4 @@
-"""Render the left end of sc_array (dummy, cells 0 to 5 and group switch 0) to a PNG. Runs under KLayout's Python."""
+"""Render the left end of sc_array (dummy, cells 0 to 5, group switch 0 and its segment park) to a PNG. Runs under KLayout's Python."""
 
 import os
 import sys
@@ -15,8 +15,8 @@ def main():
     view.load_layout(gds, 0)
     view.load_layer_props(LAYERS)
     view.max_hier()
-    view.zoom_box(db.DBox(-1.5, -11.0, 120.0, 15.5))
-    view.save_image(png, 1600, 350)
+    view.zoom_box(db.DBox(-1.5, -14.0, 120.0, 19.0))
+    view.save_image(png, 1600, 436)
 
 
 if __name__ == "__main__":
