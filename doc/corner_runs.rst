@@ -254,8 +254,13 @@ the bandwidth at ss against 18% before. Without resistance, the drawing
 with the straps and the segment parks reads 0.9% lower at ss than the one
 before, from the capacitance that they add.
 
-readmem at ss_cold on the drawing before the straps gives a read memory of
+readmem at ss_cold on the drawing before the straps, with its own readmem
+bench (three cells written, a mid-span read judged), gives a read memory of
 0.0526% and a record memory of 0.0325% without resistance, and 0.0557% and
-0.0344% with its trunk, segments and col inserted. readmem was not run on
-the drawing with the straps here. The runs took 6 to 33 s of CPU for bw
-and 80 to 108 s for readmem.
+0.0344% with its trunk, segments and col inserted. On the drawing with the
+straps, with the column clamp, the stronger readout source and the readmem
+bench that writes the whole record and takes a 0.2 ns step, readmem at
+ss_cold gives a read memory of 0.117%, a record memory of 0.0084% and a
+read_pause of 0.070 mV without resistance, and 0.118%, 0.012% and 0.071 mV
+with the tracks inserted as above. The runs took 6 to 33 s of CPU for bw
+and 80 to 108 s for the old readmem, about 240 s for the new one.

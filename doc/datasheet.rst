@@ -184,7 +184,8 @@ clock period as the stop crosses the falling clock edge, and a stop within the
 resolving flip-flop's setup and hold time of that edge gets either window. The
 instant of the stop lies in the record for stop phases from *L* to *H*, a
 fraction (*H* − *L*)/32 ns of all phases. The table gives the two extremes at
-tt with L_TT.
+tt, where *L* is 6.3 ns (latency_ns of the model bench's timing fit at tt, from
+the delay line loaded by the extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -194,17 +195,17 @@ tt with L_TT.
      - Latest *t*\ :sub:`0`, stop just after the falling edge
      - Phases that hold the stop's instant
    * - 12.8 ns
-     - EARLY128
-     - LATE128
-     - FRAC128
+     - −6.5 ns
+     - 25.5 ns
+     - 6.3 to 12.8 ns, 20%
    * - 16.0 ns
-     - EARLY160
-     - LATE160
-     - FRAC160
+     - −9.7 ns
+     - 22.3 ns
+     - 6.3 to 16.0 ns, 30%
    * - 19.2 ns
-     - EARLY192
-     - LATE192
-     - FRAC192
+     - −12.9 ns
+     - 19.1 ns
+     - 6.3 to 19.2 ns, 40%
 
 The supported use is a stop that is synchronous with the clock, as a range
 gate is, raised at a fixed phase between *L* and *H* less the flip-flop's

@@ -77,18 +77,18 @@ A rising `stop` is captured on its own edge and resolved by one flip-flop on the
 
 ### Record window
 
-Let the stop arrive φ after a rising clock edge (0 ≤ φ < 32 ns), let H be the clock's high time and L the delay from a rising clock edge to the sampling edge of cell 0 (6.2 ns at tt at a 1.0 ns step). Cell 0 then samples at
+Let the stop arrive φ after a rising clock edge (0 ≤ φ < 32 ns), let H be the clock's high time and L the delay from a rising clock edge to the sampling edge of cell 0 (6.3 ns at tt at a 1.0 ns step, from the model bench's timing fit). Cell 0 then samples at
 
 - t0 = L − φ after the stop, for a stop while the clock is high (φ < H),
 - t0 = 32 ns + L − φ after the stop, for a stop while the clock is low (φ ≥ H),
 
-and cell i samples i ns later. The window thus jumps by one clock period as the stop crosses the falling clock edge. A stop within the resolving flip-flop's setup and hold time of that edge gets either window. At tt (L = 6.2 ns):
+and cell i samples i ns later. The window thus jumps by one clock period as the stop crosses the falling clock edge. A stop within the resolving flip-flop's setup and hold time of that edge gets either window. At tt (L = 6.3 ns):
 
 | High time H | Earliest t0 (stop just before the falling edge) | Latest t0 (stop just after it) | Stop phases whose instant lies in the record |
 |---|---|---|---|
-| 12.8 ns | −6.6 ns | 25.4 ns | 6.2 to 12.8 ns, 21% of phases |
-| 16.0 ns | −9.8 ns | 22.2 ns | 6.2 to 16.0 ns, 31% of phases |
-| 19.2 ns | −13.0 ns | 19.0 ns | 6.2 to 19.2 ns, 41% of phases |
+| 12.8 ns | −6.5 ns | 25.5 ns | 6.3 to 12.8 ns, 20% of phases |
+| 16.0 ns | −9.7 ns | 22.3 ns | 6.3 to 16.0 ns, 30% of phases |
+| 19.2 ns | −12.9 ns | 19.1 ns | 6.3 to 19.2 ns, 40% of phases |
 
 The supported use is a stop that is synchronous with the clock (a range gate), raised at a fixed phase between L and H less the flip-flop's setup time, so that every record has the same window and holds the instant of the stop. A stop raised by the echo itself at a random phase misses the echo in most records. func runs its stop 1 ns before and 1 ns after a falling clock edge, the earliest and the latest window, and reads both records back.
 
