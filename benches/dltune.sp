@@ -1,9 +1,8 @@
-gavel-strobe dltune: vctrl searched for a 1.0 ns mean step, then two waves 32 ns apart
+gavel-strobe dltune: vctrl searched for a 1.0 ns mean step on the second of two waves 32 ns apart
 .include ../circuits/delay_line.spice
 .include ../circuits/sc_array.spice
 
 .csparam half = {vdd/2}
-.csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
 
@@ -16,8 +15,9 @@ vdd vdd 0 {vdd}
 vcontrol vctrl_source 0 0
 rcontrol vctrl_source vctrl 1k
 
-* one start pulse for the search, shaped by a standard cell as the write control would
-vstart start_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 16n 1)
+* start pulses as the write control passes them while writing, 12.8 ns high every 32 ns,
+* shaped by a standard cell
+vstart start_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 12.6n 32n)
 rstart start_source start_in 50
 xstartbuf start start_in vdd 0 sg13g2_buf_2
 
@@ -41,22 +41,19 @@ xarray vdd 0 trunk
 
 .control
 set num_threads=1
-save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 last
+set vctrl_save = ( s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb3 )
 set vctrl_source = vcontrol
 set vctrl_first = s0
 set vctrl_final = s31
-set vctrl_end = last
+* the search's run then holds the release of segment 3 in the second wave
+set vctrl_end = gb3
 .endc
 
 .include vctrl_search.sp
 
 .control
-* A wave is launched every 32 ns while writing, so the second wave starts while the first is still in
+* Both waves are taken from the chosen try. The second starts while the first is still in
 * the line, and the third launch falls inside the second wave's run, as in a system.
-let wave_end = time[length(time) - 1] + 33e-9
-alter @vstart[pulse] = [ 0 $&supply 1e-9 0.2e-9 0.2e-9 16e-9 32e-9 ]
-tran 50p $&wave_end
-
 foreach wave 1 2
   * mean step
   let tfirst = -1

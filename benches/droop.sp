@@ -1,4 +1,4 @@
-gavel-strobe droop: held cells at both ends of the span, 500 ns after the stop
+gavel-strobe droop: held cells at both ends of the span, 500 ns after the stop, four inputs in hold
 .include ../circuits/gavel_strobe.spice
 
 * Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
@@ -9,20 +9,25 @@ gavel-strobe droop: held cells at both ends of the span, 500 ns after the stop
 .param thigh = 12.8n
 .param tedge = 0.2n
 .param tfirst = 4n
-.param tlead = 150n
-.param trearm = 632n
-.param tjudged = {tfirst + 20*tclk}
-.param tstop = {tjudged + 9.3n}
-.param tread = {tstop + 146.7n}
+.param tcase0 = {tfirst + tclk}
+.param tcase = {19*tclk}
+.param tstop = 9.3n
+* held follows its clock edge by 0.4 to 0.6 ns, so the first read starts at least 10 ns after it
+.param tread = {4*tclk + 10.8n}
 .param tslot = 15n
+.param tothers = {tread + 6*tslot}
 .param tsecond = {tstop + 500n}
+.param trearm = {tsecond + 5*tslot + 0.3n}
+.param cases = 4
 .csparam supply = {vdd}
-.csparam tfirst = {tfirst}
-.csparam tjudged = {tjudged}
-.csparam tstop = {tstop}
+.csparam tclk = {tclk}
+.csparam tcase0 = {tcase0}
+.csparam tcase = {tcase}
 .csparam tread = {tread}
 .csparam tslot = {tslot}
 .csparam tsecond = {tsecond}
+.csparam trearm = {trearm}
+.csparam cases = {cases}
 
 vdd vdd 0 {vdd}
 vcontrol vctrlsrc 0 0.6
@@ -33,93 +38,98 @@ vin vinsrc 0 pwl(0 0.8 1u 0.8)
 rin vinsrc vin 50
 
 * clock, stop and reset
+* Case 0 is the second wave after the operating point, and every later case the first wave
+* after a re-arm. Each is stopped 9.3 ns after its launch and re-armed after its second
+* block of reads, 19 clock periods after its launch.
 vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk clksrc clk 50
-* The first record is stopped, read in full and re-armed before the judged frame,
-* as the memory runs in a system.
-vstop stopsrc 0 pwl(0 0 {tfirst + 9.3n} 0 {tfirst + 9.5n} {vdd} {tfirst + 17.5n} {vdd} {tfirst + 17.7n} 0 {tstop} 0 {tstop + 0.2n} {vdd} {tstop + 8.2n} {vdd} {tstop + 8.4n} 0)
+vstop stopsrc 0 pulse(0 {vdd} {tcase0 + tstop} {tedge} {tedge} 8n {tcase})
 rstop stopsrc stop 50
-vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} {trearm} {vdd} {trearm + 0.2n} 0 {trearm + 2.2n} 0 {trearm + 2.4n} {vdd})
+vrst rstlead 0 pwl(0 0 2n 0 2.2n {vdd})
+vrearm rstsrc rstlead pulse(0 {-vdd} {tcase0 + trearm} {tedge} {tedge} 2n {tcase})
 rrst rstsrc rst_n 50
 
-* warm-up read in cell order
-* measured cells read right after held and again 500 ns after the stop, others in between
-* a bottom cell is read just before each block of measured reads, so that col comes
-* from the same level both times, never from its idle level near vdd
-vrsel0 rselsrc0 0 pwl(0 0 {tlead + 0*tslot} 0 {tlead + 0*tslot + 0.3n} {vdd} {tlead + 0*tslot + 14.4n} {vdd} {tlead + 0*tslot + 14.7n} 0 {tsecond - 16*tslot} 0 {tsecond - 16*tslot + 0.3n} {vdd} {tsecond - 16*tslot + 14.4n} {vdd} {tsecond - 16*tslot + 14.7n} 0)
+* measured cells read from 10 ns after held and again 500 ns after the stop with the same
+* select timing, 15 others read in between, the rest never
+vrsel0 rselsrc0 0 pulse(0 {vdd} {tcase0 + tothers + 0*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel0 rselsrc0 rsel0 100
-vrsel1 rselsrc1 0 pwl(0 0 {tlead + 1*tslot} 0 {tlead + 1*tslot + 0.3n} {vdd} {tlead + 1*tslot + 14.4n} {vdd} {tlead + 1*tslot + 14.7n} 0 {tsecond - 15*tslot} 0 {tsecond - 15*tslot + 0.3n} {vdd} {tsecond - 15*tslot + 14.4n} {vdd} {tsecond - 15*tslot + 14.7n} 0)
+vrsel1 rselsrc1 0 pulse(0 {vdd} {tcase0 + tothers + 1*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel1 rselsrc1 rsel1 100
-vrsel2 rselsrc2 0 pwl(0 0 {tlead + 2*tslot} 0 {tlead + 2*tslot + 0.3n} {vdd} {tlead + 2*tslot + 14.4n} {vdd} {tlead + 2*tslot + 14.7n} 0 {tsecond - 14*tslot} 0 {tsecond - 14*tslot + 0.3n} {vdd} {tsecond - 14*tslot + 14.4n} {vdd} {tsecond - 14*tslot + 14.7n} 0)
+vrsel2 rselsrc2 0 pulse(0 {vdd} {tcase0 + tothers + 2*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel2 rselsrc2 rsel2 100
-vrsel3 rselsrc3 0 pwl(0 0 {tlead + 3*tslot} 0 {tlead + 3*tslot + 0.3n} {vdd} {tlead + 3*tslot + 14.4n} {vdd} {tlead + 3*tslot + 14.7n} 0 {tsecond - 13*tslot} 0 {tsecond - 13*tslot + 0.3n} {vdd} {tsecond - 13*tslot + 14.4n} {vdd} {tsecond - 13*tslot + 14.7n} 0)
+vrsel3 rselsrc3 0 pulse(0 {vdd} {tcase0 + tothers + 3*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel3 rselsrc3 rsel3 100
-vrsel4 rselsrc4 0 pwl(0 0 {tlead + 4*tslot} 0 {tlead + 4*tslot + 0.3n} {vdd} {tlead + 4*tslot + 14.4n} {vdd} {tlead + 4*tslot + 14.7n} 0 {tread + 1*tslot} 0 {tread + 1*tslot + 0.3n} {vdd} {tread + 1*tslot + 14.4n} {vdd} {tread + 1*tslot + 14.7n} 0 {tsecond + 0*tslot} 0 {tsecond + 0*tslot + 0.3n} {vdd} {tsecond + 0*tslot + 14.4n} {vdd} {tsecond + 0*tslot + 14.7n} 0)
+vrsel4 rsellead4 0 pulse(0 {vdd} {tcase0 + tread + 0*tslot} 0.3n 0.3n 14.1n {tcase})
+vrselsecond4 rselsrc4 rsellead4 pulse(0 {vdd} {tcase0 + tsecond + 0*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel4 rselsrc4 rsel4 100
-vrsel5 rselsrc5 0 pwl(0 0 {tlead + 5*tslot} 0 {tlead + 5*tslot + 0.3n} {vdd} {tlead + 5*tslot + 14.4n} {vdd} {tlead + 5*tslot + 14.7n} 0 {tread} 0 {tread + 0.3n} {vdd} {tread + 14.4n} {vdd} {tread + 14.7n} 0)
-rrsel5 rselsrc5 rsel5 100
-vrsel6 rselsrc6 0 pwl(0 0 {tlead + 6*tslot} 0 {tlead + 6*tslot + 0.3n} {vdd} {tlead + 6*tslot + 14.4n} {vdd} {tlead + 6*tslot + 14.7n} 0 {tsecond - 1*tslot} 0 {tsecond - 1*tslot + 0.3n} {vdd} {tsecond - 1*tslot + 14.4n} {vdd} {tsecond - 1*tslot + 14.7n} 0)
-rrsel6 rselsrc6 rsel6 100
-vrsel7 rselsrc7 0 pwl(0 0 {tlead + 7*tslot} 0 {tlead + 7*tslot + 0.3n} {vdd} {tlead + 7*tslot + 14.4n} {vdd} {tlead + 7*tslot + 14.7n} 0 {tsecond - 12*tslot} 0 {tsecond - 12*tslot + 0.3n} {vdd} {tsecond - 12*tslot + 14.4n} {vdd} {tsecond - 12*tslot + 14.7n} 0)
+rrsel5 rsel5 0 100
+rrsel6 rsel6 0 100
+vrsel7 rselsrc7 0 pulse(0 {vdd} {tcase0 + tothers + 4*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel7 rselsrc7 rsel7 100
-vrsel8 rselsrc8 0 pwl(0 0 {tlead + 8*tslot} 0 {tlead + 8*tslot + 0.3n} {vdd} {tlead + 8*tslot + 14.4n} {vdd} {tlead + 8*tslot + 14.7n} 0 {tsecond - 11*tslot} 0 {tsecond - 11*tslot + 0.3n} {vdd} {tsecond - 11*tslot + 14.4n} {vdd} {tsecond - 11*tslot + 14.7n} 0)
+vrsel8 rselsrc8 0 pulse(0 {vdd} {tcase0 + tothers + 5*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel8 rselsrc8 rsel8 100
-vrsel9 rselsrc9 0 pwl(0 0 {tlead + 9*tslot} 0 {tlead + 9*tslot + 0.3n} {vdd} {tlead + 9*tslot + 14.4n} {vdd} {tlead + 9*tslot + 14.7n} 0 {tsecond - 10*tslot} 0 {tsecond - 10*tslot + 0.3n} {vdd} {tsecond - 10*tslot + 14.4n} {vdd} {tsecond - 10*tslot + 14.7n} 0)
+vrsel9 rselsrc9 0 pulse(0 {vdd} {tcase0 + tothers + 6*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel9 rselsrc9 rsel9 100
-vrsel10 rselsrc10 0 pwl(0 0 {tlead + 10*tslot} 0 {tlead + 10*tslot + 0.3n} {vdd} {tlead + 10*tslot + 14.4n} {vdd} {tlead + 10*tslot + 14.7n} 0 {tsecond - 9*tslot} 0 {tsecond - 9*tslot + 0.3n} {vdd} {tsecond - 9*tslot + 14.4n} {vdd} {tsecond - 9*tslot + 14.7n} 0)
+vrsel10 rselsrc10 0 pulse(0 {vdd} {tcase0 + tothers + 7*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel10 rselsrc10 rsel10 100
-vrsel11 rselsrc11 0 pwl(0 0 {tlead + 11*tslot} 0 {tlead + 11*tslot + 0.3n} {vdd} {tlead + 11*tslot + 14.4n} {vdd} {tlead + 11*tslot + 14.7n} 0 {tsecond - 8*tslot} 0 {tsecond - 8*tslot + 0.3n} {vdd} {tsecond - 8*tslot + 14.4n} {vdd} {tsecond - 8*tslot + 14.7n} 0)
+vrsel11 rselsrc11 0 pulse(0 {vdd} {tcase0 + tothers + 8*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel11 rselsrc11 rsel11 100
-vrsel12 rselsrc12 0 pwl(0 0 {tlead + 12*tslot} 0 {tlead + 12*tslot + 0.3n} {vdd} {tlead + 12*tslot + 14.4n} {vdd} {tlead + 12*tslot + 14.7n} 0 {tread + 2*tslot} 0 {tread + 2*tslot + 0.3n} {vdd} {tread + 2*tslot + 14.4n} {vdd} {tread + 2*tslot + 14.7n} 0 {tsecond + 1*tslot} 0 {tsecond + 1*tslot + 0.3n} {vdd} {tsecond + 1*tslot + 14.4n} {vdd} {tsecond + 1*tslot + 14.7n} 0)
+vrsel12 rsellead12 0 pulse(0 {vdd} {tcase0 + tread + 1*tslot} 0.3n 0.3n 14.1n {tcase})
+vrselsecond12 rselsrc12 rsellead12 pulse(0 {vdd} {tcase0 + tsecond + 1*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel12 rselsrc12 rsel12 100
-vrsel13 rselsrc13 0 pwl(0 0 {tlead + 13*tslot} 0 {tlead + 13*tslot + 0.3n} {vdd} {tlead + 13*tslot + 14.4n} {vdd} {tlead + 13*tslot + 14.7n} 0 {tsecond - 7*tslot} 0 {tsecond - 7*tslot + 0.3n} {vdd} {tsecond - 7*tslot + 14.4n} {vdd} {tsecond - 7*tslot + 14.7n} 0)
+vrsel13 rselsrc13 0 pulse(0 {vdd} {tcase0 + tothers + 9*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel13 rselsrc13 rsel13 100
-vrsel14 rselsrc14 0 pwl(0 0 {tlead + 14*tslot} 0 {tlead + 14*tslot + 0.3n} {vdd} {tlead + 14*tslot + 14.4n} {vdd} {tlead + 14*tslot + 14.7n} 0 {tsecond - 6*tslot} 0 {tsecond - 6*tslot + 0.3n} {vdd} {tsecond - 6*tslot + 14.4n} {vdd} {tsecond - 6*tslot + 14.7n} 0)
+vrsel14 rselsrc14 0 pulse(0 {vdd} {tcase0 + tothers + 10*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel14 rselsrc14 rsel14 100
-vrsel15 rselsrc15 0 pwl(0 0 {tlead + 15*tslot} 0 {tlead + 15*tslot + 0.3n} {vdd} {tlead + 15*tslot + 14.4n} {vdd} {tlead + 15*tslot + 14.7n} 0 {tsecond - 5*tslot} 0 {tsecond - 5*tslot + 0.3n} {vdd} {tsecond - 5*tslot + 14.4n} {vdd} {tsecond - 5*tslot + 14.7n} 0)
+vrsel15 rselsrc15 0 pulse(0 {vdd} {tcase0 + tothers + 11*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel15 rselsrc15 rsel15 100
-vrsel16 rselsrc16 0 pwl(0 0 {tlead + 16*tslot} 0 {tlead + 16*tslot + 0.3n} {vdd} {tlead + 16*tslot + 14.4n} {vdd} {tlead + 16*tslot + 14.7n} 0 {tsecond - 4*tslot} 0 {tsecond - 4*tslot + 0.3n} {vdd} {tsecond - 4*tslot + 14.4n} {vdd} {tsecond - 4*tslot + 14.7n} 0)
+vrsel16 rselsrc16 0 pulse(0 {vdd} {tcase0 + tothers + 12*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel16 rselsrc16 rsel16 100
-vrsel17 rselsrc17 0 pwl(0 0 {tlead + 17*tslot} 0 {tlead + 17*tslot + 0.3n} {vdd} {tlead + 17*tslot + 14.4n} {vdd} {tlead + 17*tslot + 14.7n} 0 {tsecond - 3*tslot} 0 {tsecond - 3*tslot + 0.3n} {vdd} {tsecond - 3*tslot + 14.4n} {vdd} {tsecond - 3*tslot + 14.7n} 0)
+vrsel17 rselsrc17 0 pulse(0 {vdd} {tcase0 + tothers + 13*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel17 rselsrc17 rsel17 100
-vrsel18 rselsrc18 0 pwl(0 0 {tlead + 18*tslot} 0 {tlead + 18*tslot + 0.3n} {vdd} {tlead + 18*tslot + 14.4n} {vdd} {tlead + 18*tslot + 14.7n} 0 {tsecond - 2*tslot} 0 {tsecond - 2*tslot + 0.3n} {vdd} {tsecond - 2*tslot + 14.4n} {vdd} {tsecond - 2*tslot + 14.7n} 0)
+vrsel18 rselsrc18 0 pulse(0 {vdd} {tcase0 + tothers + 14*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel18 rselsrc18 rsel18 100
-vrsel19 rselsrc19 0 pwl(0 0 {tlead + 19*tslot} 0 {tlead + 19*tslot + 0.3n} {vdd} {tlead + 19*tslot + 14.4n} {vdd} {tlead + 19*tslot + 14.7n} 0 {tread + 3*tslot} 0 {tread + 3*tslot + 0.3n} {vdd} {tread + 3*tslot + 14.4n} {vdd} {tread + 3*tslot + 14.7n} 0 {tsecond + 2*tslot} 0 {tsecond + 2*tslot + 0.3n} {vdd} {tsecond + 2*tslot + 14.4n} {vdd} {tsecond + 2*tslot + 14.7n} 0)
+vrsel19 rsellead19 0 pulse(0 {vdd} {tcase0 + tread + 2*tslot} 0.3n 0.3n 14.1n {tcase})
+vrselsecond19 rselsrc19 rsellead19 pulse(0 {vdd} {tcase0 + tsecond + 2*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel19 rselsrc19 rsel19 100
-vrsel20 rselsrc20 0 pwl(0 0 {tlead + 20*tslot} 0 {tlead + 20*tslot + 0.3n} {vdd} {tlead + 20*tslot + 14.4n} {vdd} {tlead + 20*tslot + 14.7n} 0)
-rrsel20 rselsrc20 rsel20 100
-vrsel21 rselsrc21 0 pwl(0 0 {tlead + 21*tslot} 0 {tlead + 21*tslot + 0.3n} {vdd} {tlead + 21*tslot + 14.4n} {vdd} {tlead + 21*tslot + 14.7n} 0 {tread + 4*tslot} 0 {tread + 4*tslot + 0.3n} {vdd} {tread + 4*tslot + 14.4n} {vdd} {tread + 4*tslot + 14.7n} 0 {tsecond + 3*tslot} 0 {tsecond + 3*tslot + 0.3n} {vdd} {tsecond + 3*tslot + 14.4n} {vdd} {tsecond + 3*tslot + 14.7n} 0)
+rrsel20 rsel20 0 100
+vrsel21 rsellead21 0 pulse(0 {vdd} {tcase0 + tread + 3*tslot} 0.3n 0.3n 14.1n {tcase})
+vrselsecond21 rselsrc21 rsellead21 pulse(0 {vdd} {tcase0 + tsecond + 3*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel21 rselsrc21 rsel21 100
-vrsel22 rselsrc22 0 pwl(0 0 {tlead + 22*tslot} 0 {tlead + 22*tslot + 0.3n} {vdd} {tlead + 22*tslot + 14.4n} {vdd} {tlead + 22*tslot + 14.7n} 0)
-rrsel22 rselsrc22 rsel22 100
-vrsel23 rselsrc23 0 pwl(0 0 {tlead + 23*tslot} 0 {tlead + 23*tslot + 0.3n} {vdd} {tlead + 23*tslot + 14.4n} {vdd} {tlead + 23*tslot + 14.7n} 0)
-rrsel23 rselsrc23 rsel23 100
-vrsel24 rselsrc24 0 pwl(0 0 {tlead + 24*tslot} 0 {tlead + 24*tslot + 0.3n} {vdd} {tlead + 24*tslot + 14.4n} {vdd} {tlead + 24*tslot + 14.7n} 0)
-rrsel24 rselsrc24 rsel24 100
-vrsel25 rselsrc25 0 pwl(0 0 {tlead + 25*tslot} 0 {tlead + 25*tslot + 0.3n} {vdd} {tlead + 25*tslot + 14.4n} {vdd} {tlead + 25*tslot + 14.7n} 0)
-rrsel25 rselsrc25 rsel25 100
-vrsel26 rselsrc26 0 pwl(0 0 {tlead + 26*tslot} 0 {tlead + 26*tslot + 0.3n} {vdd} {tlead + 26*tslot + 14.4n} {vdd} {tlead + 26*tslot + 14.7n} 0)
-rrsel26 rselsrc26 rsel26 100
-vrsel27 rselsrc27 0 pwl(0 0 {tlead + 27*tslot} 0 {tlead + 27*tslot + 0.3n} {vdd} {tlead + 27*tslot + 14.4n} {vdd} {tlead + 27*tslot + 14.7n} 0)
-rrsel27 rselsrc27 rsel27 100
-vrsel28 rselsrc28 0 pwl(0 0 {tlead + 28*tslot} 0 {tlead + 28*tslot + 0.3n} {vdd} {tlead + 28*tslot + 14.4n} {vdd} {tlead + 28*tslot + 14.7n} 0 {tread + 5*tslot} 0 {tread + 5*tslot + 0.3n} {vdd} {tread + 5*tslot + 14.4n} {vdd} {tread + 5*tslot + 14.7n} 0 {tsecond + 4*tslot} 0 {tsecond + 4*tslot + 0.3n} {vdd} {tsecond + 4*tslot + 14.4n} {vdd} {tsecond + 4*tslot + 14.7n} 0)
+rrsel22 rsel22 0 100
+rrsel23 rsel23 0 100
+rrsel24 rsel24 0 100
+rrsel25 rsel25 0 100
+rrsel26 rsel26 0 100
+rrsel27 rsel27 0 100
+vrsel28 rsellead28 0 pulse(0 {vdd} {tcase0 + tread + 4*tslot} 0.3n 0.3n 14.1n {tcase})
+vrselsecond28 rselsrc28 rsellead28 pulse(0 {vdd} {tcase0 + tsecond + 4*tslot} 0.3n 0.3n 14.1n {tcase})
 rrsel28 rselsrc28 rsel28 100
-vrsel29 rselsrc29 0 pwl(0 0 {tlead + 29*tslot} 0 {tlead + 29*tslot + 0.3n} {vdd} {tlead + 29*tslot + 14.4n} {vdd} {tlead + 29*tslot + 14.7n} 0)
-rrsel29 rselsrc29 rsel29 100
-vrsel30 rselsrc30 0 pwl(0 0 {tlead + 30*tslot} 0 {tlead + 30*tslot + 0.3n} {vdd} {tlead + 30*tslot + 14.4n} {vdd} {tlead + 30*tslot + 14.7n} 0)
-rrsel30 rselsrc30 rsel30 100
-vrsel31 rselsrc31 0 pwl(0 0 {tlead + 31*tslot} 0 {tlead + 31*tslot + 0.3n} {vdd} {tlead + 31*tslot + 14.4n} {vdd} {tlead + 31*tslot + 14.7n} 0)
-rrsel31 rselsrc31 rsel31 100
+rrsel29 rsel29 0 100
+rrsel30 rsel30 0 100
+rrsel31 rsel31 0 100
 
-xtop vdd 0 vin clk stop rst_n vctrl
+* the blocks as gavel_strobe places them
+* They stand at the top of the deck, so that the hold nodes can be probed by their schematic
+* names in the extracted array too, which signoff does not map below a subcircuit of the deck.
+xbuf vdd 0 vin vbn trunk sf_buffer
+xctl vdd 0 clk rst_n stop start held wctl
+xline vdd 0 start vctrl
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3 last delay_line
+xarray vdd 0 trunk
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31
++ g0 g1 g2 g3 gb0 gb1 gb2 gb3
 + rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23 rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
-+ vout held gavel_strobe
++ vout vpark sc_array
+xbias vdd 0 held vout vbn vpark
++ rsel0 rsel1 rsel2 rsel3 rsel4 rsel5 rsel6 rsel7 rsel8 rsel9 rsel10 rsel11 rsel12 rsel13 rsel14 rsel15 rsel16 rsel17 rsel18 rsel19 rsel20 rsel21 rsel22 rsel23 rsel24 rsel25 rsel26 rsel27 rsel28 rsel29 rsel30 rsel31
++ ro_bias
 cload vout 0 1p
 
 .control
 set num_threads=1
-* hold nodes by their names in the extracted array
-save v(clk) v(vin) v(vout) v(held) v(xtop.trunk) v(xtop.s0) v(xtop.s31) v(xtop.last) v(xtop.s4) v(xtop.xarray.xcell4_hold) v(xtop.s12) v(xtop.xarray.xcell12_hold) v(xtop.s19) v(xtop.xarray.xcell19_hold) v(xtop.s21) v(xtop.xarray.xcell21_hold) v(xtop.s28) v(xtop.xarray.xcell28_hold)
+save v(trunk)
 let half = 0.5 * supply
 
 * input level for the centre of the cell span
@@ -130,7 +140,7 @@ optran 1 1 1 10n 10u 0
 * convergence near 0.6 V at fs_cold, and the first point can come from a transient
 * operating point that is off the curve.
 dc vin 1.1 0.5 -0.02
-meas dc vcm when v(xtop.trunk)=0.26 fall=1
+meas dc vcm when v(trunk)=0.26 fall=1
 let vbottom = vcm - 0.125
 set vcm = "$&vcm"
 set vbottom = "$&vbottom"
@@ -140,94 +150,120 @@ alter @vin[pwl] = [ 0 $vcm 1e-6 $vcm ]
 * source stepping fail at the cold corners and cost minutes before it runs anyway.
 optran 0 0 0 10n 10u 0
 
+set vctrl_save = ( v(clk) v(s0) v(s31) v(last) )
 set vctrl_source = vcontrol
-set vctrl_first = xtop.s0
-set vctrl_final = xtop.s31
-set vctrl_end = xtop.last
+set vctrl_first = s0
+set vctrl_final = s31
+set vctrl_end = last
+* A try whose step is within 5 ps of 1.0 ns, the half-width of the step_tuning row, is
+* taken as it is. The levels do not depend on the step to that degree, and at most corners
+* this saves one whole-circuit try.
+set vctrl_tolerance = 5e-12
 .endc
 
 .include vctrl_search.sp
 
 .control
-* clock edge and latency of the chosen try
+* timing of both waves of the chosen try
+* Case 0 is a wave launched 32 ns after another, and the later cases are launched from
+* idle, with a latency and step of their own, so each frame is placed with the timing of
+* its kind.
 meas tran tedge1 when v(clk)=$&half rise=1
-meas tran tsample0 when v(xtop.s0)=$&half fall=1
-let latency = tsample0 - tedge1
-set tedge1 = "$&tedge1"
-set latency = "$&latency"
+meas tran tedge2 when v(clk)=$&half rise=2
+meas tran tsample1 when v(s0)=$&half fall=1
+meas tran tsample2 when v(s0)=$&half fall=2
+meas tran tfinal1 when v(s31)=$&half fall=1
+let latency_idle = tsample1 - tedge1
+let latency_steady = tsample2 - tedge2
+let step_idle = (tfinal1 - tsample1) / 31
+set launch = "$&tedge2"
+set latency_idle = "$&latency_idle"
+set latency_steady = "$&latency_steady"
+set step_idle = "$&step_idle"
 
-* judged frame: segments 0 and 3 at the bottom, 1 at the top, 2 mixed in pairs, the
-* warm-up frame at the centre
+* one frame a case: segments 0 and 3 at the bottom, 1 at the top, 2 mixed in pairs
+* The input moves to the case's level just after cell 31 has sampled and stays there until
+* the re-arm, when it goes to the bottom for the next frame. Case 0 follows a frame at the
+* centre level. The cases hold the input at the top of the span, at its bottom, 0.25 V
+* below it and at 0 V.
 * every level change starts just after the cell before it has sampled
 compose change values -1 8 16 18 20 22 24
 compose after values 0 1 0 1 0 1 0
-let pattern = vector(32)
+let level = vector(4)
+let level[0] = $vcm + 0.125
+let level[1] = $vcm - 0.125
+let level[2] = $vcm - 0.375
+let level[3] = 0
+let pattern = vector(2 + 4 * cases * 8)
 let pattern[0] = 0
 let pattern[1] = $vcm
-let base = $tedge1 + $latency + tjudged - tfirst
-let n = 0
-while n < 7
-  let start = base + (change[n] - 1) * 1e-9 + 0.15e-9
-  let pattern[4*n + 2] = start
-  let pattern[4*n + 3] = $vbottom + 0.25 * (1 - after[n])
-  let pattern[4*n + 4] = start + 0.4e-9
-  let pattern[4*n + 5] = $vbottom + 0.25 * after[n]
-  let n = n + 1
+let point = 2
+let case = 0
+while case < cases
+  let frame_launch = $launch + case * tcase
+  if case eq 0
+    let base = frame_launch + $latency_steady
+    let step = $vctrl_step
+  else
+    let base = frame_launch + $latency_idle
+    let step = $step_idle
+  end
+  let n = 0
+  while n < 8
+    if n lt 7
+      let start = base + (change[n] - 1) * step + 0.15e-9
+      let level_after = $vbottom + 0.25 * after[n]
+    else
+      let start = base + 31 * step + 0.15e-9
+      let level_after = level[case]
+    end
+    if n eq 0 and case gt 0
+      let start = frame_launch - tcase + trearm
+    end
+    let pattern[point] = start
+    let pattern[point + 1] = pattern[point - 1]
+    let pattern[point + 2] = start + 0.4e-9
+    let pattern[point + 3] = level_after
+    let point = point + 4
+    let n = n + 1
+  end
+  let case = case + 1
 end
-let pattern[3] = $vcm
-let pattern[30] = 2e-6
-let pattern[31] = $vbottom
 alter @vin[pwl] = pattern
 
-tran 0.5n 1230n 0 5n
-meas tran theld when v(held)=$&half rise=2
+* write, stop, hold and read, once a case
+save v(clk) v(vin) v(vout) v(held) v(s4) v(xarray.xcell4.hold) v(s12) v(xarray.xcell12.hold) v(s19) v(xarray.xcell19.hold) v(s21) v(xarray.xcell21.hold) v(s28) v(xarray.xcell28.hold)
+let tend = tcase0 + (cases - 1) * tcase + tsecond + 5 * tslot
+tran 0.5n $&tend 0 5n
 echo "vctrl_v = $vctrl_v"
-echo "cell hold_after_sample hold_before_held first_read second_read" > droop_cells.txt
-let before_held = theld - 1e-9
-meas tran sample4 when v(xtop.s4)=$&half fall=2
-let after_sample = sample4 + 1e-9
-meas tran early4 find v(xtop.xarray.xcell4_hold) at=$&after_sample
-meas tran late4 find v(xtop.xarray.xcell4_hold) at=$&before_held
-let first = tread + 1 * tslot + 14.4e-9
-let second = tsecond + 0 * tslot + 14.4e-9
-meas tran first4 find v(vout) at=$&first
-meas tran second4 find v(vout) at=$&second
-echo "4 $&early4 $&late4 $&first4 $&second4" >> droop_cells.txt
-meas tran sample12 when v(xtop.s12)=$&half fall=2
-let after_sample = sample12 + 1e-9
-meas tran early12 find v(xtop.xarray.xcell12_hold) at=$&after_sample
-meas tran late12 find v(xtop.xarray.xcell12_hold) at=$&before_held
-let first = tread + 2 * tslot + 14.4e-9
-let second = tsecond + 1 * tslot + 14.4e-9
-meas tran first12 find v(vout) at=$&first
-meas tran second12 find v(vout) at=$&second
-echo "12 $&early12 $&late12 $&first12 $&second12" >> droop_cells.txt
-meas tran sample19 when v(xtop.s19)=$&half fall=2
-let after_sample = sample19 + 1e-9
-meas tran early19 find v(xtop.xarray.xcell19_hold) at=$&after_sample
-meas tran late19 find v(xtop.xarray.xcell19_hold) at=$&before_held
-let first = tread + 3 * tslot + 14.4e-9
-let second = tsecond + 2 * tslot + 14.4e-9
-meas tran first19 find v(vout) at=$&first
-meas tran second19 find v(vout) at=$&second
-echo "19 $&early19 $&late19 $&first19 $&second19" >> droop_cells.txt
-meas tran sample21 when v(xtop.s21)=$&half fall=2
-let after_sample = sample21 + 1e-9
-meas tran early21 find v(xtop.xarray.xcell21_hold) at=$&after_sample
-meas tran late21 find v(xtop.xarray.xcell21_hold) at=$&before_held
-let first = tread + 4 * tslot + 14.4e-9
-let second = tsecond + 3 * tslot + 14.4e-9
-meas tran first21 find v(vout) at=$&first
-meas tran second21 find v(vout) at=$&second
-echo "21 $&early21 $&late21 $&first21 $&second21" >> droop_cells.txt
-meas tran sample28 when v(xtop.s28)=$&half fall=2
-let after_sample = sample28 + 1e-9
-meas tran early28 find v(xtop.xarray.xcell28_hold) at=$&after_sample
-meas tran late28 find v(xtop.xarray.xcell28_hold) at=$&before_held
-let first = tread + 5 * tslot + 14.4e-9
-let second = tsecond + 4 * tslot + 14.4e-9
-meas tran first28 find v(vout) at=$&first
-meas tran second28 find v(vout) at=$&second
-echo "28 $&early28 $&late28 $&first28 $&second28" >> droop_cells.txt
+
+* each measured cell from its sampling edge until held, then between its two reads
+* The hold nodes are named in full, as in the schematic, so that they are found in the
+* extracted array too.
+compose cells values 4 12 19 21 28
+echo "case cell hold_after_sample hold_before_held first_read second_read" > droop_cells.txt
+let case = 0
+while case < cases
+  let wave = case + 2
+  let record = case + 1
+  meas tran theld when v(held)=$&half rise=$&record
+  let before_held = theld - 1e-9
+  let k = 0
+  foreach hold xarray.xcell4.hold xarray.xcell12.hold xarray.xcell19.hold xarray.xcell21.hold xarray.xcell28.hold
+    let cell = cells[k]
+    set cell = "$&cell"
+    meas tran sampled when v(s$cell)=$&half fall=$&wave
+    let after_sample = sampled + 1e-9
+    meas tran early find v($hold) at=$&after_sample
+    meas tran late find v($hold) at=$&before_held
+    let first = tcase0 + case * tcase + tread + k * tslot + 14.4e-9
+    let second = tcase0 + case * tcase + tsecond + k * tslot + 14.4e-9
+    meas tran first_read find v(vout) at=$&first
+    meas tran second_read find v(vout) at=$&second
+    echo "$&case $cell $&early $&late $&first_read $&second_read" >> droop_cells.txt
+    let k = k + 1
+  end
+  let case = case + 1
+end
 .endc
 .end

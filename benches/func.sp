@@ -1,4 +1,4 @@
-gavel-strobe func: two frames, a stop at an awkward phase, every cell read back
+gavel-strobe func: two records, stopped for the earliest and the latest window, every cell read back
 .include ../circuits/gavel_strobe.spice
 
 * Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
@@ -9,18 +9,23 @@ gavel-strobe func: two frames, a stop at an awkward phase, every cell read back
 .param thigh = 12.8n
 .param tedge = 0.2n
 .param tfirst = 4n
-.param tlead = 150n
-.param trearm = 632n
-.param tjudged = {tfirst + 20*tclk}
-.param tstop = {tjudged + tclk + 9.3n}
-.param tread = 820n
 .param tslot = 15n
+* held follows its clock edge by 0.4 to 0.6 ns, so the first read starts at least 10 ns after it
+.param tafter = 10.8n
+.param tstop_early = {tfirst + 1*tclk + thigh - 1n}
+.param tread_early = {tfirst + 5*tclk + tafter}
+.param trearm = {tread_early + 32*tslot}
+.param tstop_late = {tfirst + 20*tclk + thigh + 1n}
+.param tread_late = {tfirst + 25*tclk + tafter}
+.param tend = {tread_late + 32*tslot}
 .csparam supply = {vdd}
-.csparam tfirst = {tfirst}
-.csparam tjudged = {tjudged}
-.csparam tstop = {tstop}
-.csparam tread = {tread}
+.csparam tclk = {tclk}
 .csparam tslot = {tslot}
+.csparam tstop_early = {tstop_early}
+.csparam tstop_late = {tstop_late}
+.csparam tread_early = {tread_early}
+.csparam tread_late = {tread_late}
+.csparam tend = {tend}
 
 vdd vdd 0 {vdd}
 vcontrol vctrlsrc 0 0.6
@@ -31,80 +36,82 @@ vin vinsrc 0 pwl(0 0.8 1u 0.8)
 rin vinsrc vin 50
 
 * clock, stop and reset
+* The first stop rises 1 ns before the falling clock edge of the second frame, which gives
+* the earliest window. rst_n is pulsed low for 1 ns right after the last read of that
+* record, and the second stop rises 1 ns after the next falling edge, which gives the
+* latest window, on the first wave after the re-arm.
 vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk clksrc clk 50
-* The first record is stopped, read in full and re-armed before the two judged frames,
-* as the memory runs in a system.
-vstop stopsrc 0 pwl(0 0 {tfirst + 9.3n} 0 {tfirst + 9.5n} {vdd} {tfirst + 17.5n} {vdd} {tfirst + 17.7n} 0 {tstop} 0 {tstop + 0.2n} {vdd} {tstop + 8.2n} {vdd} {tstop + 8.4n} 0)
+vstop stopsrc 0 pulse(0 {vdd} {tstop_early} {tedge} {tedge} 8n {tstop_late - tstop_early} 2)
 rstop stopsrc stop 50
-vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} {trearm} {vdd} {trearm + 0.2n} 0 {trearm + 2.2n} 0 {trearm + 2.4n} {vdd})
+vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} {trearm} {vdd} {trearm + 0.2n} 0 {trearm + 1.2n} 0 {trearm + 1.4n} {vdd})
 rrst rstsrc rst_n 50
 
-* warm-up read in cell order, then the judged read: a low cell before every high cell,
-* guards last
-vrsel0 rselsrc0 0 pwl(0 0 {tlead + 0*tslot} 0 {tlead + 0*tslot + 0.3n} {vdd} {tlead + 0*tslot + 14.4n} {vdd} {tlead + 0*tslot + 14.7n} 0 {tread + 1*tslot} 0 {tread + 1*tslot + 0.3n} {vdd} {tread + 1*tslot + 14.4n} {vdd} {tread + 1*tslot + 14.7n} 0)
+* every cell of each record in one order, the first read 10 ns after held: a low cell
+* next to a high one, guards last
+vrsel0 rselsrc0 0 pulse(0 {vdd} {tread_early + 1*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel0 rselsrc0 rsel0 100
-vrsel1 rselsrc1 0 pwl(0 0 {tlead + 1*tslot} 0 {tlead + 1*tslot + 0.3n} {vdd} {tlead + 1*tslot + 14.4n} {vdd} {tlead + 1*tslot + 14.7n} 0 {tread + 3*tslot} 0 {tread + 3*tslot + 0.3n} {vdd} {tread + 3*tslot + 14.4n} {vdd} {tread + 3*tslot + 14.7n} 0)
+vrsel1 rselsrc1 0 pulse(0 {vdd} {tread_early + 3*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel1 rselsrc1 rsel1 100
-vrsel2 rselsrc2 0 pwl(0 0 {tlead + 2*tslot} 0 {tlead + 2*tslot + 0.3n} {vdd} {tlead + 2*tslot + 14.4n} {vdd} {tlead + 2*tslot + 14.7n} 0 {tread + 5*tslot} 0 {tread + 5*tslot + 0.3n} {vdd} {tread + 5*tslot + 14.4n} {vdd} {tread + 5*tslot + 14.7n} 0)
+vrsel2 rselsrc2 0 pulse(0 {vdd} {tread_early + 5*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel2 rselsrc2 rsel2 100
-vrsel3 rselsrc3 0 pwl(0 0 {tlead + 3*tslot} 0 {tlead + 3*tslot + 0.3n} {vdd} {tlead + 3*tslot + 14.4n} {vdd} {tlead + 3*tslot + 14.7n} 0 {tread + 18*tslot} 0 {tread + 18*tslot + 0.3n} {vdd} {tread + 18*tslot + 14.4n} {vdd} {tread + 18*tslot + 14.7n} 0)
+vrsel3 rselsrc3 0 pulse(0 {vdd} {tread_early + 18*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel3 rselsrc3 rsel3 100
-vrsel4 rselsrc4 0 pwl(0 0 {tlead + 4*tslot} 0 {tlead + 4*tslot + 0.3n} {vdd} {tlead + 4*tslot + 14.4n} {vdd} {tlead + 4*tslot + 14.7n} 0 {tread + 19*tslot} 0 {tread + 19*tslot + 0.3n} {vdd} {tread + 19*tslot + 14.4n} {vdd} {tread + 19*tslot + 14.7n} 0)
+vrsel4 rselsrc4 0 pulse(0 {vdd} {tread_early + 19*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel4 rselsrc4 rsel4 100
-vrsel5 rselsrc5 0 pwl(0 0 {tlead + 5*tslot} 0 {tlead + 5*tslot + 0.3n} {vdd} {tlead + 5*tslot + 14.4n} {vdd} {tlead + 5*tslot + 14.7n} 0 {tread + 0*tslot} 0 {tread + 0*tslot + 0.3n} {vdd} {tread + 0*tslot + 14.4n} {vdd} {tread + 0*tslot + 14.7n} 0)
+vrsel5 rselsrc5 0 pulse(0 {vdd} {tread_early + 0*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel5 rselsrc5 rsel5 100
-vrsel6 rselsrc6 0 pwl(0 0 {tlead + 6*tslot} 0 {tlead + 6*tslot + 0.3n} {vdd} {tlead + 6*tslot + 14.4n} {vdd} {tlead + 6*tslot + 14.7n} 0 {tread + 2*tslot} 0 {tread + 2*tslot + 0.3n} {vdd} {tread + 2*tslot + 14.4n} {vdd} {tread + 2*tslot + 14.7n} 0)
+vrsel6 rselsrc6 0 pulse(0 {vdd} {tread_early + 2*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel6 rselsrc6 rsel6 100
-vrsel7 rselsrc7 0 pwl(0 0 {tlead + 7*tslot} 0 {tlead + 7*tslot + 0.3n} {vdd} {tlead + 7*tslot + 14.4n} {vdd} {tlead + 7*tslot + 14.7n} 0 {tread + 20*tslot} 0 {tread + 20*tslot + 0.3n} {vdd} {tread + 20*tslot + 14.4n} {vdd} {tread + 20*tslot + 14.7n} 0)
+vrsel7 rselsrc7 0 pulse(0 {vdd} {tread_early + 20*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel7 rselsrc7 rsel7 100
-vrsel8 rselsrc8 0 pwl(0 0 {tlead + 8*tslot} 0 {tlead + 8*tslot + 0.3n} {vdd} {tlead + 8*tslot + 14.4n} {vdd} {tlead + 8*tslot + 14.7n} 0 {tread + 21*tslot} 0 {tread + 21*tslot + 0.3n} {vdd} {tread + 21*tslot + 14.4n} {vdd} {tread + 21*tslot + 14.7n} 0)
+vrsel8 rselsrc8 0 pulse(0 {vdd} {tread_early + 21*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel8 rselsrc8 rsel8 100
-vrsel9 rselsrc9 0 pwl(0 0 {tlead + 9*tslot} 0 {tlead + 9*tslot + 0.3n} {vdd} {tlead + 9*tslot + 14.4n} {vdd} {tlead + 9*tslot + 14.7n} 0 {tread + 7*tslot} 0 {tread + 7*tslot + 0.3n} {vdd} {tread + 7*tslot + 14.4n} {vdd} {tread + 7*tslot + 14.7n} 0)
+vrsel9 rselsrc9 0 pulse(0 {vdd} {tread_early + 7*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel9 rselsrc9 rsel9 100
-vrsel10 rselsrc10 0 pwl(0 0 {tlead + 10*tslot} 0 {tlead + 10*tslot + 0.3n} {vdd} {tlead + 10*tslot + 14.4n} {vdd} {tlead + 10*tslot + 14.7n} 0 {tread + 9*tslot} 0 {tread + 9*tslot + 0.3n} {vdd} {tread + 9*tslot + 14.4n} {vdd} {tread + 9*tslot + 14.7n} 0)
+vrsel10 rselsrc10 0 pulse(0 {vdd} {tread_early + 9*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel10 rselsrc10 rsel10 100
-vrsel11 rselsrc11 0 pwl(0 0 {tlead + 11*tslot} 0 {tlead + 11*tslot + 0.3n} {vdd} {tlead + 11*tslot + 14.4n} {vdd} {tlead + 11*tslot + 14.7n} 0 {tread + 22*tslot} 0 {tread + 22*tslot + 0.3n} {vdd} {tread + 22*tslot + 14.4n} {vdd} {tread + 22*tslot + 14.7n} 0)
+vrsel11 rselsrc11 0 pulse(0 {vdd} {tread_early + 22*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel11 rselsrc11 rsel11 100
-vrsel12 rselsrc12 0 pwl(0 0 {tlead + 12*tslot} 0 {tlead + 12*tslot + 0.3n} {vdd} {tlead + 12*tslot + 14.4n} {vdd} {tlead + 12*tslot + 14.7n} 0 {tread + 23*tslot} 0 {tread + 23*tslot + 0.3n} {vdd} {tread + 23*tslot + 14.4n} {vdd} {tread + 23*tslot + 14.7n} 0)
+vrsel12 rselsrc12 0 pulse(0 {vdd} {tread_early + 23*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel12 rselsrc12 rsel12 100
-vrsel13 rselsrc13 0 pwl(0 0 {tlead + 13*tslot} 0 {tlead + 13*tslot + 0.3n} {vdd} {tlead + 13*tslot + 14.4n} {vdd} {tlead + 13*tslot + 14.7n} 0 {tread + 4*tslot} 0 {tread + 4*tslot + 0.3n} {vdd} {tread + 4*tslot + 14.4n} {vdd} {tread + 4*tslot + 14.7n} 0)
+vrsel13 rselsrc13 0 pulse(0 {vdd} {tread_early + 4*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel13 rselsrc13 rsel13 100
-vrsel14 rselsrc14 0 pwl(0 0 {tlead + 14*tslot} 0 {tlead + 14*tslot + 0.3n} {vdd} {tlead + 14*tslot + 14.4n} {vdd} {tlead + 14*tslot + 14.7n} 0 {tread + 6*tslot} 0 {tread + 6*tslot + 0.3n} {vdd} {tread + 6*tslot + 14.4n} {vdd} {tread + 6*tslot + 14.7n} 0)
+vrsel14 rselsrc14 0 pulse(0 {vdd} {tread_early + 6*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel14 rselsrc14 rsel14 100
-vrsel15 rselsrc15 0 pwl(0 0 {tlead + 15*tslot} 0 {tlead + 15*tslot + 0.3n} {vdd} {tlead + 15*tslot + 14.4n} {vdd} {tlead + 15*tslot + 14.7n} 0 {tread + 24*tslot} 0 {tread + 24*tslot + 0.3n} {vdd} {tread + 24*tslot + 14.4n} {vdd} {tread + 24*tslot + 14.7n} 0)
+vrsel15 rselsrc15 0 pulse(0 {vdd} {tread_early + 24*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel15 rselsrc15 rsel15 100
-vrsel16 rselsrc16 0 pwl(0 0 {tlead + 16*tslot} 0 {tlead + 16*tslot + 0.3n} {vdd} {tlead + 16*tslot + 14.4n} {vdd} {tlead + 16*tslot + 14.7n} 0 {tread + 25*tslot} 0 {tread + 25*tslot + 0.3n} {vdd} {tread + 25*tslot + 14.4n} {vdd} {tread + 25*tslot + 14.7n} 0)
+vrsel16 rselsrc16 0 pulse(0 {vdd} {tread_early + 25*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel16 rselsrc16 rsel16 100
-vrsel17 rselsrc17 0 pwl(0 0 {tlead + 17*tslot} 0 {tlead + 17*tslot + 0.3n} {vdd} {tlead + 17*tslot + 14.4n} {vdd} {tlead + 17*tslot + 14.7n} 0 {tread + 11*tslot} 0 {tread + 11*tslot + 0.3n} {vdd} {tread + 11*tslot + 14.4n} {vdd} {tread + 11*tslot + 14.7n} 0)
+vrsel17 rselsrc17 0 pulse(0 {vdd} {tread_early + 11*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel17 rselsrc17 rsel17 100
-vrsel18 rselsrc18 0 pwl(0 0 {tlead + 18*tslot} 0 {tlead + 18*tslot + 0.3n} {vdd} {tlead + 18*tslot + 14.4n} {vdd} {tlead + 18*tslot + 14.7n} 0 {tread + 13*tslot} 0 {tread + 13*tslot + 0.3n} {vdd} {tread + 13*tslot + 14.4n} {vdd} {tread + 13*tslot + 14.7n} 0)
+vrsel18 rselsrc18 0 pulse(0 {vdd} {tread_early + 13*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel18 rselsrc18 rsel18 100
-vrsel19 rselsrc19 0 pwl(0 0 {tlead + 19*tslot} 0 {tlead + 19*tslot + 0.3n} {vdd} {tlead + 19*tslot + 14.4n} {vdd} {tlead + 19*tslot + 14.7n} 0 {tread + 26*tslot} 0 {tread + 26*tslot + 0.3n} {vdd} {tread + 26*tslot + 14.4n} {vdd} {tread + 26*tslot + 14.7n} 0)
+vrsel19 rselsrc19 0 pulse(0 {vdd} {tread_early + 26*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel19 rselsrc19 rsel19 100
-vrsel20 rselsrc20 0 pwl(0 0 {tlead + 20*tslot} 0 {tlead + 20*tslot + 0.3n} {vdd} {tlead + 20*tslot + 14.4n} {vdd} {tlead + 20*tslot + 14.7n} 0 {tread + 27*tslot} 0 {tread + 27*tslot + 0.3n} {vdd} {tread + 27*tslot + 14.4n} {vdd} {tread + 27*tslot + 14.7n} 0)
+vrsel20 rselsrc20 0 pulse(0 {vdd} {tread_early + 27*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel20 rselsrc20 rsel20 100
-vrsel21 rselsrc21 0 pwl(0 0 {tlead + 21*tslot} 0 {tlead + 21*tslot + 0.3n} {vdd} {tlead + 21*tslot + 14.4n} {vdd} {tlead + 21*tslot + 14.7n} 0 {tread + 8*tslot} 0 {tread + 8*tslot + 0.3n} {vdd} {tread + 8*tslot + 14.4n} {vdd} {tread + 8*tslot + 14.7n} 0)
+vrsel21 rselsrc21 0 pulse(0 {vdd} {tread_early + 8*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel21 rselsrc21 rsel21 100
-vrsel22 rselsrc22 0 pwl(0 0 {tlead + 22*tslot} 0 {tlead + 22*tslot + 0.3n} {vdd} {tlead + 22*tslot + 14.4n} {vdd} {tlead + 22*tslot + 14.7n} 0 {tread + 10*tslot} 0 {tread + 10*tslot + 0.3n} {vdd} {tread + 10*tslot + 14.4n} {vdd} {tread + 10*tslot + 14.7n} 0)
+vrsel22 rselsrc22 0 pulse(0 {vdd} {tread_early + 10*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel22 rselsrc22 rsel22 100
-vrsel23 rselsrc23 0 pwl(0 0 {tlead + 23*tslot} 0 {tlead + 23*tslot + 0.3n} {vdd} {tlead + 23*tslot + 14.4n} {vdd} {tlead + 23*tslot + 14.7n} 0 {tread + 28*tslot} 0 {tread + 28*tslot + 0.3n} {vdd} {tread + 28*tslot + 14.4n} {vdd} {tread + 28*tslot + 14.7n} 0)
+vrsel23 rselsrc23 0 pulse(0 {vdd} {tread_early + 28*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel23 rselsrc23 rsel23 100
-vrsel24 rselsrc24 0 pwl(0 0 {tlead + 24*tslot} 0 {tlead + 24*tslot + 0.3n} {vdd} {tlead + 24*tslot + 14.4n} {vdd} {tlead + 24*tslot + 14.7n} 0 {tread + 29*tslot} 0 {tread + 29*tslot + 0.3n} {vdd} {tread + 29*tslot + 14.4n} {vdd} {tread + 29*tslot + 14.7n} 0)
+vrsel24 rselsrc24 0 pulse(0 {vdd} {tread_early + 29*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel24 rselsrc24 rsel24 100
-vrsel25 rselsrc25 0 pwl(0 0 {tlead + 25*tslot} 0 {tlead + 25*tslot + 0.3n} {vdd} {tlead + 25*tslot + 14.4n} {vdd} {tlead + 25*tslot + 14.7n} 0 {tread + 15*tslot} 0 {tread + 15*tslot + 0.3n} {vdd} {tread + 15*tslot + 14.4n} {vdd} {tread + 15*tslot + 14.7n} 0)
+vrsel25 rselsrc25 0 pulse(0 {vdd} {tread_early + 15*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel25 rselsrc25 rsel25 100
-vrsel26 rselsrc26 0 pwl(0 0 {tlead + 26*tslot} 0 {tlead + 26*tslot + 0.3n} {vdd} {tlead + 26*tslot + 14.4n} {vdd} {tlead + 26*tslot + 14.7n} 0 {tread + 17*tslot} 0 {tread + 17*tslot + 0.3n} {vdd} {tread + 17*tslot + 14.4n} {vdd} {tread + 17*tslot + 14.7n} 0)
+vrsel26 rselsrc26 0 pulse(0 {vdd} {tread_early + 17*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel26 rselsrc26 rsel26 100
-vrsel27 rselsrc27 0 pwl(0 0 {tlead + 27*tslot} 0 {tlead + 27*tslot + 0.3n} {vdd} {tlead + 27*tslot + 14.4n} {vdd} {tlead + 27*tslot + 14.7n} 0 {tread + 30*tslot} 0 {tread + 30*tslot + 0.3n} {vdd} {tread + 30*tslot + 14.4n} {vdd} {tread + 30*tslot + 14.7n} 0)
+vrsel27 rselsrc27 0 pulse(0 {vdd} {tread_early + 30*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel27 rselsrc27 rsel27 100
-vrsel28 rselsrc28 0 pwl(0 0 {tlead + 28*tslot} 0 {tlead + 28*tslot + 0.3n} {vdd} {tlead + 28*tslot + 14.4n} {vdd} {tlead + 28*tslot + 14.7n} 0 {tread + 31*tslot} 0 {tread + 31*tslot + 0.3n} {vdd} {tread + 31*tslot + 14.4n} {vdd} {tread + 31*tslot + 14.7n} 0)
+vrsel28 rselsrc28 0 pulse(0 {vdd} {tread_early + 31*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel28 rselsrc28 rsel28 100
-vrsel29 rselsrc29 0 pwl(0 0 {tlead + 29*tslot} 0 {tlead + 29*tslot + 0.3n} {vdd} {tlead + 29*tslot + 14.4n} {vdd} {tlead + 29*tslot + 14.7n} 0 {tread + 12*tslot} 0 {tread + 12*tslot + 0.3n} {vdd} {tread + 12*tslot + 14.4n} {vdd} {tread + 12*tslot + 14.7n} 0)
+vrsel29 rselsrc29 0 pulse(0 {vdd} {tread_early + 12*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel29 rselsrc29 rsel29 100
-vrsel30 rselsrc30 0 pwl(0 0 {tlead + 30*tslot} 0 {tlead + 30*tslot + 0.3n} {vdd} {tlead + 30*tslot + 14.4n} {vdd} {tlead + 30*tslot + 14.7n} 0 {tread + 14*tslot} 0 {tread + 14*tslot + 0.3n} {vdd} {tread + 14*tslot + 14.4n} {vdd} {tread + 14*tslot + 14.7n} 0)
+vrsel30 rselsrc30 0 pulse(0 {vdd} {tread_early + 14*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel30 rselsrc30 rsel30 100
-vrsel31 rselsrc31 0 pwl(0 0 {tlead + 31*tslot} 0 {tlead + 31*tslot + 0.3n} {vdd} {tlead + 31*tslot + 14.4n} {vdd} {tlead + 31*tslot + 14.7n} 0 {tread + 16*tslot} 0 {tread + 16*tslot + 0.3n} {vdd} {tread + 16*tslot + 14.4n} {vdd} {tread + 16*tslot + 14.7n} 0)
+vrsel31 rselsrc31 0 pulse(0 {vdd} {tread_early + 16*tslot} 0.3n 0.3n 14.1n {tread_late - tread_early} 2)
 rrsel31 rselsrc31 rsel31 100
 
 xtop vdd 0 vin clk stop rst_n vctrl
@@ -114,7 +121,7 @@ cload vout 0 1p
 
 .control
 set num_threads=1
-save v(clk) v(vin) v(vout) v(held) v(xtop.trunk) v(xtop.s0) v(xtop.s31) v(xtop.last) i(vdd)
+save v(xtop.trunk)
 let half = 0.5 * supply
 
 * input level for the centre of the cell span
@@ -140,73 +147,122 @@ alter @vin[pwl] = [ 0 $vlow 1e-6 $vlow ]
 * source stepping fail at the cold corners and cost minutes before it runs anyway.
 optran 0 0 0 10n 10u 0
 
+set vctrl_save = ( v(clk) v(xtop.s0) v(xtop.s31) v(xtop.last) )
 set vctrl_source = vcontrol
 set vctrl_first = xtop.s0
 set vctrl_final = xtop.s31
 set vctrl_end = xtop.last
+* A try whose step is within 5 ps of 1.0 ns, the half-width of the step_tuning row, is
+* taken as it is. The levels do not depend on the step to that degree, and at most corners
+* this saves one whole-circuit try.
+set vctrl_tolerance = 5e-12
 .endc
 
 .include vctrl_search.sp
 
 .control
-* clock edge and latency of the chosen try
+* timing of both waves of the chosen try
+* A wave launched from idle, after the operating point or a re-arm, has a latency and step
+* of its own, so each frame is placed with the timing of its kind.
 meas tran tedge1 when v(clk)=$&half rise=1
-meas tran tsample0 when v(xtop.s0)=$&half fall=1
-let latency = tsample0 - tedge1
+meas tran tedge2 when v(clk)=$&half rise=2
+meas tran tsample1 when v(xtop.s0)=$&half fall=1
+meas tran tsample2 when v(xtop.s0)=$&half fall=2
+meas tran tfinal1 when v(xtop.s31)=$&half fall=1
+let latency_idle = tsample1 - tedge1
+let latency_steady = tsample2 - tedge2
+let step_idle = (tfinal1 - tsample1) / 31
 set tedge1 = "$&tedge1"
-set latency = "$&latency"
+set latency_idle = "$&latency_idle"
+set latency_steady = "$&latency_steady"
+set step_idle = "$&step_idle"
 
-* two frames of opposite pattern on a 1 ns grid from cell 0 of the first judged wave,
-* the span ends in every segment, the discarded frame at the bottom
+* three frames on the grid of their waves, the span ends in every segment
+* The first two waves hold the opposite and the judged frame of the first record. The
+* second record is the first wave after the re-arm, 21 periods after the first wave, and
+* its cells then still hold the first record, which is its opposite.
 * Each level change starts just after the cell before it has sampled. That cell and the
 * next are guards, so every judged cell settles for about 2.5 ns, 5.5 time constants
 * at 350 MHz. With one guard the next cell read 2.1% of the swing off at ss.
-compose change values 3 7 11 15 19 23 27 35 39 43 47 51 55 59
-compose after values 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-let pattern = vector(60)
+compose change values 3 7 11 15 19 23 27 3 7 11 15 19 23 27 3 7 11 15 19 23 27
+compose frame values 0 0 0 0 0 0 0 1 1 1 1 1 1 1 21 21 21 21 21 21 21
+compose after values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+let pattern = vector(88)
 let pattern[0] = 0
 let pattern[1] = $vlow
-let base = $tedge1 + $latency + tjudged - tfirst
 let n = 0
-while n < 14
-  let start = base + (change[n] - 1) * 1e-9 + 0.15e-9
+while n < 21
+  let launch = $tedge1 + frame[n] * tclk
+  if frame[n] eq 1
+    let start = launch + $latency_steady + (change[n] - 1) * $vctrl_step + 0.15e-9
+  else
+    let start = launch + $latency_idle + (change[n] - 1) * $step_idle + 0.15e-9
+  end
   let pattern[4*n + 2] = start
   let pattern[4*n + 3] = $vlow + 0.25 * (1 - after[n])
   let pattern[4*n + 4] = start + 0.4e-9
   let pattern[4*n + 5] = $vlow + 0.25 * after[n]
   let n = n + 1
 end
-let pattern[58] = 1e-6
-let pattern[59] = $vlow
+let pattern[86] = 2e-6
+let pattern[87] = $vlow + 0.25
 alter @vin[pwl] = pattern
 
-* write, stop, hold and read
-tran 0.5n 1302n 0 5n
-meas tran theld when v(held)=$&half rise=2
-meas tran tfirst3 when v(xtop.s0)=$&half fall=3
-meas tran tlast3 when v(xtop.s31)=$&half fall=3
-let write_from = $tedge1 + tjudged - tfirst
-let write_to = write_from + 64e-9
+* write, stop, hold and read, twice
+save v(clk) v(vout) v(held) v(xtop.s0) v(xtop.s31) i(vdd)
+tran 0.5n $&tend 0 5n
+
+* power over one frame of writing, which holds the tail of the first wave and the head of
+* the second
+let write_from = $tedge1 + tclk
+let write_to = write_from + tclk
 meas tran supply_current avg i(vdd) from=$&write_from to=$&write_to
 let power_mw = -1000 * supply_current * supply
-let held_ns = (theld - tstop) * 1e9
-let frame_step_ns = (tlast3 - tfirst3) / 31 * 1e9
 echo "power_mw = $&power_mw"
-echo "held_ns = $&held_ns"
-echo "frame_step_ns = $&frame_step_ns"
 echo "vctrl_v = $vctrl_v"
 
+* held, the first read and the window of each record
+* Records are numbered 1 (earliest window) and 2 (latest window).
+echo "record stop held first_read first_sample" > func_held.txt
+meas tran theld1 when v(held)=$&half rise=1
+meas tran theld2 when v(held)=$&half rise=2
+meas tran tcell1 when v(xtop.s0)=$&half fall=2
+meas tran tcell2 when v(xtop.s0)=$&half fall=3
+let stop1 = tstop_early + 0.1e-9
+let stop2 = tstop_late + 0.1e-9
+let read1 = tread_early + 0.15e-9
+let read2 = tread_late + 0.15e-9
+echo "1 $&stop1 $&theld1 $&read1 $&tcell1" >> func_held.txt
+echo "2 $&stop2 $&theld2 $&read2 $&tcell2" >> func_held.txt
+meas tran tframe1 when v(xtop.s31)=$&half fall=2
+meas tran tframe2 when v(xtop.s31)=$&half fall=3
+let frame_step_early_ns = (tframe1 - tcell1) / 31 * 1e9
+let frame_step_late_ns = (tframe2 - tcell2) / 31 * 1e9
+echo "frame_step_early_ns = $&frame_step_early_ns"
+echo "frame_step_late_ns = $&frame_step_late_ns"
+
+* read-back, the second record with the pattern inverted
 compose order values 5 0 6 1 13 2 14 9 21 10 22 17 29 18 30 25 31 26 3 4 7 8 11 12 15 16 19 20 23 24 27 28
 compose kind values 1 1 1 2 2 0 0 2 2 1 1 2 2 0 0 2 2 1 1 2 2 0 0 2 2 1 1 2 2 0 0 0
-echo "cell kind read" > func_reads.txt
-let k = 0
-while k < 32
-  let cell = order[k]
-  let sample = tread + k * tslot + 14.4e-9
-  meas tran level find v(vout) at=$&sample
-  let what = kind[cell]
-  echo "$&cell $&what $&level" >> func_reads.txt
-  let k = k + 1
+echo "record cell kind read" > func_reads.txt
+foreach record 1 2
+  if $record eq 1
+    let reads_from = tread_early
+  else
+    let reads_from = tread_late
+  end
+  let k = 0
+  while k < 32
+    let cell = order[k]
+    let sample = reads_from + k * tslot + 14.4e-9
+    meas tran level find v(vout) at=$&sample
+    let what = kind[cell]
+    if $record eq 2 and what lt 2
+      let what = 1 - what
+    end
+    echo "$record $&cell $&what $&level" >> func_reads.txt
+    let k = k + 1
+  end
 end
 .endc
 .end

@@ -9,19 +9,20 @@ gavel-strobe inl: captures along a slow input ramp, endpoint fit of each cell
 .param thigh = 12.8n
 .param tedge = 0.2n
 .param tfirst = 4n
-.param tlead = 150n
-.param trearm = 632n
-.param tcapture0 = {tfirst + 20*tclk}
+.param tcapture0 = {tfirst + tclk}
 .param tcapture = {9*tclk}
-.param tread = 135n
+* held follows its clock edge by 0.4 to 0.6 ns, so the first read starts at least 10 ns after it
+.param tread = {4*tclk + 10.8n}
 .param tslot = 15n
+.param reads = 8
+.param trearm = {tread + reads*tslot}
 .param captures = 5
 .csparam supply = {vdd}
-.csparam tfirst = {tfirst}
 .csparam tcapture0 = {tcapture0}
 .csparam tcapture = {tcapture}
 .csparam tread = {tread}
 .csparam tslot = {tslot}
+.csparam reads = {reads}
 .csparam captures = {captures}
 
 vdd vdd 0 {vdd}
@@ -33,92 +34,63 @@ vin vinsrc 0 pwl(0 0.8 1u 0.8)
 rin vinsrc vin 50
 
 * clock, stop and reset
-* The first record is stopped, read in full and re-armed before the first capture, as
-* the memory runs in a system. Each capture is then a stop, reads and a re-arm 276 ns
-* after its launch.
+* Capture 0 is the second wave after the operating point, and every later capture the
+* first wave after a re-arm. Each is stopped 9.3 ns after its launch, read from 10 ns after
+* held, and re-armed after its last read, 9 clock periods after its launch.
 vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk clksrc clk 50
-vstop stoplead 0 pulse(0 {vdd} {tfirst + 9.3n} {tedge} {tedge} 8n 1)
-vstopcapture stopsrc stoplead pulse(0 {vdd} {tcapture0 + 9.3n} {tedge} {tedge} 8n {tcapture})
+vstop stopsrc 0 pulse(0 {vdd} {tcapture0 + 9.3n} {tedge} {tedge} 8n {tcapture})
 rstop stopsrc stop 50
 vrst rstlead 0 pwl(0 0 2n 0 2.2n {vdd})
-vrearm rstsrc rstlead pulse(0 {-vdd} {trearm} {tedge} {tedge} 2n {tcapture})
+vrearm rstsrc rstlead pulse(0 {-vdd} {tcapture0 + trearm} {tedge} {tedge} 2n {tcapture})
 rrst rstsrc rst_n 50
 
-* every cell read once in the discarded record, then in each capture a read of cell 2 that brings
-* col down from its idle level and the measured cells in order
-vrsel0 rsellead0 0 pulse(0 {vdd} {tlead + 0*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture0 rselsrc0 rsellead0 pulse(0 {vdd} {tcapture0 + tread + 1*tslot} 0.3n 0.3n 14.1n {tcapture})
+* 8 cells of every capture in order, 2 a segment
+* The 8 cells hold every place in a segment once and both ends of the array, and stand for
+* all 32. With every cell read, 20 periods a capture, this deck gave 0.437 to 0.545% at ss
+* (schematic, outside CI), 0.028% rms about the mean, and its worst cell, 22, is one of the 8.
+* 16 cells would need 12 periods a capture, 1950 ns in all against 1446 ns. At this deck's
+* CPU time per ns (583 s at tt, schematic) that comes to about 770 s, against 639 s for the
+* deck with its warm-up record, run beside it.
+vrsel0 rselsrc0 0 pulse(0 {vdd} {tcapture0 + tread + 0*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel0 rselsrc0 rsel0 100
-vrsel1 rselsrc1 0 pulse(0 {vdd} {tlead + 1*tslot} 0.3n 0.3n 14.1n 1)
-rrsel1 rselsrc1 rsel1 100
-vrsel2 rsellead2 0 pulse(0 {vdd} {tlead + 2*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture2 rselsrc2 rsellead2 pulse(0 {vdd} {tcapture0 + tread + 0*tslot} 0.3n 0.3n 14.1n {tcapture})
-rrsel2 rselsrc2 rsel2 100
-vrsel3 rselsrc3 0 pulse(0 {vdd} {tlead + 3*tslot} 0.3n 0.3n 14.1n 1)
-rrsel3 rselsrc3 rsel3 100
-vrsel4 rsellead4 0 pulse(0 {vdd} {tlead + 4*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture4 rselsrc4 rsellead4 pulse(0 {vdd} {tcapture0 + tread + 2*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel1 rsel1 0 100
+rrsel2 rsel2 0 100
+rrsel3 rsel3 0 100
+vrsel4 rselsrc4 0 pulse(0 {vdd} {tcapture0 + tread + 1*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel4 rselsrc4 rsel4 100
-vrsel5 rselsrc5 0 pulse(0 {vdd} {tlead + 5*tslot} 0.3n 0.3n 14.1n 1)
-rrsel5 rselsrc5 rsel5 100
-vrsel6 rselsrc6 0 pulse(0 {vdd} {tlead + 6*tslot} 0.3n 0.3n 14.1n 1)
-rrsel6 rselsrc6 rsel6 100
-vrsel7 rselsrc7 0 pulse(0 {vdd} {tlead + 7*tslot} 0.3n 0.3n 14.1n 1)
-rrsel7 rselsrc7 rsel7 100
-vrsel8 rselsrc8 0 pulse(0 {vdd} {tlead + 8*tslot} 0.3n 0.3n 14.1n 1)
-rrsel8 rselsrc8 rsel8 100
-vrsel9 rsellead9 0 pulse(0 {vdd} {tlead + 9*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture9 rselsrc9 rsellead9 pulse(0 {vdd} {tcapture0 + tread + 3*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel5 rsel5 0 100
+rrsel6 rsel6 0 100
+rrsel7 rsel7 0 100
+rrsel8 rsel8 0 100
+vrsel9 rselsrc9 0 pulse(0 {vdd} {tcapture0 + tread + 2*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel9 rselsrc9 rsel9 100
-vrsel10 rselsrc10 0 pulse(0 {vdd} {tlead + 10*tslot} 0.3n 0.3n 14.1n 1)
-rrsel10 rselsrc10 rsel10 100
-vrsel11 rselsrc11 0 pulse(0 {vdd} {tlead + 11*tslot} 0.3n 0.3n 14.1n 1)
-rrsel11 rselsrc11 rsel11 100
-vrsel12 rselsrc12 0 pulse(0 {vdd} {tlead + 12*tslot} 0.3n 0.3n 14.1n 1)
-rrsel12 rselsrc12 rsel12 100
-vrsel13 rsellead13 0 pulse(0 {vdd} {tlead + 13*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture13 rselsrc13 rsellead13 pulse(0 {vdd} {tcapture0 + tread + 4*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel10 rsel10 0 100
+rrsel11 rsel11 0 100
+rrsel12 rsel12 0 100
+vrsel13 rselsrc13 0 pulse(0 {vdd} {tcapture0 + tread + 3*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel13 rselsrc13 rsel13 100
-vrsel14 rselsrc14 0 pulse(0 {vdd} {tlead + 14*tslot} 0.3n 0.3n 14.1n 1)
-rrsel14 rselsrc14 rsel14 100
-vrsel15 rselsrc15 0 pulse(0 {vdd} {tlead + 15*tslot} 0.3n 0.3n 14.1n 1)
-rrsel15 rselsrc15 rsel15 100
-vrsel16 rselsrc16 0 pulse(0 {vdd} {tlead + 16*tslot} 0.3n 0.3n 14.1n 1)
-rrsel16 rselsrc16 rsel16 100
-vrsel17 rselsrc17 0 pulse(0 {vdd} {tlead + 17*tslot} 0.3n 0.3n 14.1n 1)
-rrsel17 rselsrc17 rsel17 100
-vrsel18 rsellead18 0 pulse(0 {vdd} {tlead + 18*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture18 rselsrc18 rsellead18 pulse(0 {vdd} {tcapture0 + tread + 5*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel14 rsel14 0 100
+rrsel15 rsel15 0 100
+rrsel16 rsel16 0 100
+rrsel17 rsel17 0 100
+vrsel18 rselsrc18 0 pulse(0 {vdd} {tcapture0 + tread + 4*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel18 rselsrc18 rsel18 100
-vrsel19 rselsrc19 0 pulse(0 {vdd} {tlead + 19*tslot} 0.3n 0.3n 14.1n 1)
-rrsel19 rselsrc19 rsel19 100
-vrsel20 rselsrc20 0 pulse(0 {vdd} {tlead + 20*tslot} 0.3n 0.3n 14.1n 1)
-rrsel20 rselsrc20 rsel20 100
-vrsel21 rselsrc21 0 pulse(0 {vdd} {tlead + 21*tslot} 0.3n 0.3n 14.1n 1)
-rrsel21 rselsrc21 rsel21 100
-vrsel22 rsellead22 0 pulse(0 {vdd} {tlead + 22*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture22 rselsrc22 rsellead22 pulse(0 {vdd} {tcapture0 + tread + 6*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel19 rsel19 0 100
+rrsel20 rsel20 0 100
+rrsel21 rsel21 0 100
+vrsel22 rselsrc22 0 pulse(0 {vdd} {tcapture0 + tread + 5*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel22 rselsrc22 rsel22 100
-vrsel23 rselsrc23 0 pulse(0 {vdd} {tlead + 23*tslot} 0.3n 0.3n 14.1n 1)
-rrsel23 rselsrc23 rsel23 100
-vrsel24 rselsrc24 0 pulse(0 {vdd} {tlead + 24*tslot} 0.3n 0.3n 14.1n 1)
-rrsel24 rselsrc24 rsel24 100
-vrsel25 rselsrc25 0 pulse(0 {vdd} {tlead + 25*tslot} 0.3n 0.3n 14.1n 1)
-rrsel25 rselsrc25 rsel25 100
-vrsel26 rselsrc26 0 pulse(0 {vdd} {tlead + 26*tslot} 0.3n 0.3n 14.1n 1)
-rrsel26 rselsrc26 rsel26 100
-vrsel27 rsellead27 0 pulse(0 {vdd} {tlead + 27*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture27 rselsrc27 rsellead27 pulse(0 {vdd} {tcapture0 + tread + 7*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel23 rsel23 0 100
+rrsel24 rsel24 0 100
+rrsel25 rsel25 0 100
+rrsel26 rsel26 0 100
+vrsel27 rselsrc27 0 pulse(0 {vdd} {tcapture0 + tread + 6*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel27 rselsrc27 rsel27 100
-vrsel28 rselsrc28 0 pulse(0 {vdd} {tlead + 28*tslot} 0.3n 0.3n 14.1n 1)
-rrsel28 rselsrc28 rsel28 100
-vrsel29 rselsrc29 0 pulse(0 {vdd} {tlead + 29*tslot} 0.3n 0.3n 14.1n 1)
-rrsel29 rselsrc29 rsel29 100
-vrsel30 rselsrc30 0 pulse(0 {vdd} {tlead + 30*tslot} 0.3n 0.3n 14.1n 1)
-rrsel30 rselsrc30 rsel30 100
-vrsel31 rsellead31 0 pulse(0 {vdd} {tlead + 31*tslot} 0.3n 0.3n 14.1n 1)
-vrselcapture31 rselsrc31 rsellead31 pulse(0 {vdd} {tcapture0 + tread + 8*tslot} 0.3n 0.3n 14.1n {tcapture})
+rrsel28 rsel28 0 100
+rrsel29 rsel29 0 100
+rrsel30 rsel30 0 100
+vrsel31 rselsrc31 0 pulse(0 {vdd} {tcapture0 + tread + 7*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel31 rselsrc31 rsel31 100
 
 xtop vdd 0 vin clk stop rst_n vctrl
@@ -128,7 +100,7 @@ cload vout 0 1p
 
 .control
 set num_threads=1
-save v(clk) v(vin) v(vout) v(held) v(xtop.trunk) v(xtop.s0) v(xtop.s31) v(xtop.last) v(xtop.s4) v(xtop.s9) v(xtop.s13) v(xtop.s18) v(xtop.s22) v(xtop.s27) v(xtop.xbias.src) v(xtop.xbias.pr)
+save v(xtop.trunk)
 let half = 0.5 * supply
 
 * input level for the centre of the cell span
@@ -150,29 +122,34 @@ alter @vin[pwl] = [ 0 $vbottom 1e-6 $vbottom ]
 * source stepping fail at the cold corners and cost minutes before it runs anyway.
 optran 0 0 0 10n 10u 0
 
+set vctrl_save = ( v(clk) v(xtop.s0) v(xtop.s31) v(xtop.last) )
 set vctrl_source = vcontrol
 set vctrl_first = xtop.s0
 set vctrl_final = xtop.s31
 set vctrl_end = xtop.last
+* A try whose step is within 5 ps of 1.0 ns, the half-width of the step_tuning row, is
+* taken as it is. The levels do not depend on the step to that degree, and at most corners
+* this saves one whole-circuit try.
+set vctrl_tolerance = 5e-12
 .endc
 
 .include vctrl_search.sp
 
 .control
-* clock edge and latency of the chosen try
-meas tran tedge1 when v(clk)=$&half rise=1
-meas tran tsample0 when v(xtop.s0)=$&half fall=1
-let latency = tsample0 - tedge1
-set tedge1 = "$&tedge1"
+* launch and latency of the second wave of the chosen try, which is capture 0
+meas tran tedge2 when v(clk)=$&half rise=2
+meas tran tsample2 when v(xtop.s0)=$&half fall=2
+let latency = tsample2 - tedge2
+set launch = "$&tedge2"
 set latency = "$&latency"
 
-* ramp from cell 0 of the first capture to cell 31 of the last, the discarded record at the bottom
-let launch = $tedge1 - tfirst + tcapture0
-let ramp_start = launch + $latency
-let ramp_end = launch + $latency + (captures - 1) * tcapture + 31e-9
+* ramp from cell 0 of the first capture to cell 31 of the last
+let ramp_start = $launch + $latency
+let ramp_end = $launch + $latency + (captures - 1) * tcapture + 31e-9
 alter @vin[pwl] = [ 0 $vbottom $&ramp_start $vbottom $&ramp_end $vtop 4e-6 $vtop ]
 
-let tstop = tcapture0 + captures * tcapture - 16e-9
+save v(vin) v(vout) v(held) v(xtop.s0) v(xtop.s4) v(xtop.s9) v(xtop.s13) v(xtop.s18) v(xtop.s22) v(xtop.s27) v(xtop.s31) v(xtop.xbias.src)
+let tstop = tcapture0 + (captures - 1) * tcapture + tread + reads * tslot
 tran 0.5n $&tstop 0 5n
 echo "vctrl_v = $vctrl_v"
 compose cells values 0 4 9 13 18 22 27 31
@@ -181,11 +158,11 @@ let capture = 0
 while capture < captures
   let wave = capture + 2
   let k = 0
-  while k < 8
+  while k < reads
     let cell = cells[k]
     set cell = "$&cell"
     meas tran sampled when v(xtop.s$cell)=$&half fall=$&wave
-    let read_at = tcapture0 + capture * tcapture + tread + (k + 1) * tslot + 14.4e-9
+    let read_at = tcapture0 + capture * tcapture + tread + k * tslot + 14.4e-9
     meas tran input find v(vin) at=$&sampled
     meas tran level find v(vout) at=$&read_at
     meas tran source find v(xtop.xbias.src) at=$&read_at

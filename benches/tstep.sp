@@ -19,8 +19,9 @@ vdd vdd 0 {vdd}
 vcontrol vctrl_source 0 0
 rcontrol vctrl_source vctrl 1k
 
-* one start pulse, shaped by a standard cell as the write control would
-vstart start_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 16n 1)
+* start pulses as the write control passes them while writing, 12.8 ns high every 32 ns,
+* shaped by a standard cell
+vstart start_source 0 pulse(0 {vdd} 1n 0.2n 0.2n 12.6n 32n)
 rstart start_source start_in 50
 xstartbuf start start_in vdd 0 sg13g2_buf_2
 
@@ -44,14 +45,19 @@ xarray vdd 0 trunk
 
 .control
 set num_threads=1
-save s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 last
+set vctrl_save = ( s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 last )
 set vctrl_source = vcontrol
 set vctrl_first = s0
 set vctrl_final = s31
 set vctrl_end = last
 * A sample whose mean step is within 2% of 1.0 ns is measured as it is. Its deviations
-* scale with the step, so the figure moves by 2% at most, and most samples need one wave.
+* scale with the step, so the figure moves by 2% at most, and most samples need one try.
 set vctrl_tolerance = 20e-12
+* The search judges the first wave from idle, because the spread of the steps is what
+* counts here, and it hardly moves between the waves. On sample 1 at tt (schematic) it is
+* 15.150 ps on the first wave and 15.161 ps on the second, against the specification's
+* 30 ps, and the run takes 51 s of CPU against 113 s.
+set vctrl_wave = 1
 .endc
 
 .include vctrl_search.sp
@@ -61,7 +67,7 @@ set vctrl_tolerance = 20e-12
 let sampling = vector(32)
 foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let tsample = -1
-  meas tran tsample when v(s$i)=$&half fall=1
+  meas tran tsample when v(s$i)=$&half fall=$vctrl_wave
   if tsample lt 0
     echo "s$i: no sampling edge"
     quit 1

@@ -30,9 +30,10 @@ xmn3 vbn vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=16  ; reference diode, 1 uA/um
 * source falls into triode, and its channel charge kicks the gate when held rises.
 xinvp heldb held vdd vdd sg13_lv_pmos w=2u l=0.13u    ; drives the switch gates in a few ns
 xinvn heldb held vss vss sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates in a few ns
-* At ss_cold a top read after a bottom one settled slower than a read slot with 120 um
-* (89 uA there, 0.22% of the previous read left), so the source carries a quarter more.
-xmn4 pr ng vss vss sg13_lv_nmos w=150u l=0.5u ng=30   ; readout current, about 230 uA at tt; under 8 xmn1 for DIBL
+* 140 um is a compromise. With 120 um a top read after a bottom one at ss_cold kept 0.22%
+* of the step at the end of its slot (89 uA there); with 150 um the source left saturation
+* at the top of the span at ss and inl reached 1.06%.
+xmn4 pr ng vss vss sg13_lv_nmos w=140u l=0.5u ng=28   ; readout current; under 8 xmn1 for DIBL
 xmp5 pr pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; own diode keeps col steps off the loop
 xmp4 src pr vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32   ; 1:1, so pr settles within a read slot
 xmsw col heldb src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; series switch, wide for headroom at the top of the span

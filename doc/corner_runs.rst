@@ -264,3 +264,12 @@ ss_cold gives a read memory of 0.117%, a record memory of 0.0084% and a
 read_pause of 0.070 mV without resistance, and 0.118%, 0.012% and 0.071 mV
 with the tracks inserted as above. The runs took 6 to 33 s of CPU for bw
 and 80 to 108 s for the old readmem, about 240 s for the new one.
+
+inl with every cell
+-------------------
+
+inl reads eight cells a capture. To see whether they stand for all 32, the
+inl deck was run once at ss on the schematic array with every cell read in
+each capture (20 clock periods a capture), while the readout source was being
+sized (xmn4 150 um). The cells' figures spread from 0.437 to 0.545%, and the
+worst, cell 22, is one of the eight that the bench reads.

@@ -381,5 +381,10 @@ the waveform model and the tracking across the span, and are listed in
    * - 31
      - inl judged 8 of 32 cells.
      - moderate
-     - FILLED_BY_INL
+     - The eight cells (0, 4, 9, 13, 18, 22, 27 and 31) take every place in
+       a segment once and both ends of the array, and every segment twice.
+       A run outside CI at ss on the schematic that read all 32 cells gave
+       0.437 to 0.545%, with its worst cell, 22, among the eight. Reading 16
+       cells a capture would need longer captures and more CPU time than the
+       warm-up that was removed.
      - inl at every corner.

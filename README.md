@@ -94,13 +94,13 @@ The supported use is a stop that is synchronous with the clock (a range gate), r
 
 ### Reads
 
-A read depends on its own cell alone, whatever was read before it, in any order and after any pause. While no `rsel` is high, a wired NOR of the select lines in ro_bias turns on a clamp follower, a follower like a cell's whose gate sits on the park level (vpark, about 0.24 V at tt), which carries the readout current, so `vout` waits at the centre read level with the readout source saturated. When `held` rises, `vout` comes up from vss, where it sits while writing, through a precharge of about 3 ns, and the clamp then holds it. Each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. The first read may start 10 ns after `held`. readmem judges a cell at each end of the span read right after the other end (read_memory), a record's first read after the previous record's last (record_memory), and the first read after `held` and reads after pauses of 100 ns and 1 us against the same cell read back to back (read_pause, at most 0.5 mV). The level benches (func, inl, droop) read with no warm-up: their first read is the first read of the record.
+A read depends on its own cell alone, whatever was read before it, in any order and after any pause. While no `rsel` is high, a wired NOR of the select lines in ro_bias turns on a clamp follower, a quarter of a cell's follower, whose gate sits on the park level (vpark, about 0.24 V at tt), which carries the readout current, so `vout` waits at the centre read level with the readout source saturated. When `held` rises, `vout` comes up from vss, where it sits while writing, through a precharge of about 3 ns, and the clamp then holds it. Each follower's drain is grounded while its segment is joined, so every sample is taken with the drain at one level. The first read may start 10 ns after `held`. readmem judges a cell at each end of the span read right after the other end (read_memory), a record's first read after the previous record's last (record_memory), and the first read after `held` and reads after pauses of 100 ns and 1 us against the same cell read back to back (read_pause, at most 0.5 mV). The level benches (func, inl, droop) read with no warm-up: their first read is the first read of the record.
 
 ### Hold
 
 A segment that is not joined is parked at vpark by a small NMOS whose gate is the inverse of its group enable, so while the record is held no cell's switch sees the trunk, which follows the input and falls to vss once the input leaves the span below. droop and array_hold run the input after the stop in the span, at its bottom, 0.25 V below it and at 0 V.
 
-The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates one wave a try, at most three.
+The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates two waves 32 ns apart a try, with the clock's high time, judging the second (the steady-state wave that a record holds), at most three tries. tstep, which judges the spread of the steps and not their mean, judges the first wave, which costs half.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -109,8 +109,8 @@ The input common mode is set by the system. Every bench finds by a DC sweep the 
 | stop | in | rising edge freezes the record |
 | rst_n | in | low clears the stop and held, and re-arms writing |
 | vctrl | in | delay-line control, 0 to vdd, about 0.52 V for 1.0 ns at tt |
-| rsel0..rsel31 | in | read select of each cell |
-| vout | out | column line, the read-back level of the selected cell |
+| rsel0..rsel31 | in | read select of each cell, one at a time, in any order and with any pause between reads |
+| vout | out | column line: the read-back level of the selected cell, the centre read level while no cell is selected, vss while writing |
 | held | out | high once the record is frozen and can be read |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
