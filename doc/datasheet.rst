@@ -64,7 +64,7 @@ The top cell is gavel_strobe (``circuits/gavel_strobe.spice``).
    * - rsel0 to rsel31
      - input
      - CMOS, active high
-     - read select of each cell, one at a time
+     - read select of each cell, one at a time, in any order and with any pause between reads
    * - vout
      - output, analog
      - 0.68 to 0.98 V over the span and the corners (inl in the run at bb8fe25), at vss while writing
@@ -106,7 +106,7 @@ Operating conditions
      - 0.5098 V (ff) to 0.6321 V (ss_cold), 0.5223 V at tt
      - found for a 1.0 ns step by func in the run at bb8fe25
    * - Select lines
-     - 15 ns each, one at a time
+     - 15 ns each, one at a time, any order, any pause
      - the benches drive 0.3 ns edges through 100 ohm
    * - Output load
      - 1 pF
@@ -331,6 +331,11 @@ mapping onto the kit's cells with the typical Liberty, before placement.
 Characteristic curves
 ---------------------
 
+The curves below, and the power table above, were made on the circuit of
+commit 5672f21, before the straps of the drawn array, the segment parks, the
+column clamp and the stronger readout source. They are listed in
+``signoff/pending`` until they are made again from the current circuit.
+
 .. figure:: datasheet_transfer.png
 
    Read-back level against input for one cell of every half segment, and the
@@ -406,11 +411,14 @@ Read sequence
 
 Reads must wait for held, and the first read must start at least 10 ns after
 it. Exactly one rsel is raised at a time, for 15 ns, and vout is sampled at
-the end of the slot. The order of the reads is free, because a read does not
-depend on the previous one (read_memory row), and a record's first read does
-not depend on the previous record (record_memory row). All 32 cells are read
-in 480 ns. rst_n is then pulsed low to clear held and return the memory to
-writing. While writing, vout is held at vss.
+the end of the slot. The order of the reads is free, because a read depends
+little on the previous one (read_memory row), and a record's first read does
+not depend on the previous record (record_memory row). Reads may follow each
+other directly or after any pause: while no rsel is high, vout waits at the
+centre read level, so a read after a pause gives the level of a read after a
+read (read_pause row). All 32 cells are read in 480 ns back to back. rst_n is
+then pulsed low to clear held and return the memory to writing. While
+writing, vout is held at vss.
 
 Calibration
 ~~~~~~~~~~~

@@ -61,7 +61,11 @@ Readout
    v = read_offset + read_gain * (h - hold_centre) + read_curvature * (h - hold_centre)^2
 
    and a read keeps read_memory of the difference between the read before it
-   and read_offset. The first read of a record has none. The readout has
+   and read_offset. The first read of a record, and a read after a pause,
+   has none, because the column clamp holds vout near read_offset while no
+   cell is read. read_memory is fitted from the array run's two readouts of
+   one record, in bit-reversed order and back, from the difference of each
+   cell's two reads. The readout has
    no offset per cell. A trial of the array run at tt with a second, flat read
    record (schematic blocks, extracted array, folder not kept) fitted the
    offsets of single cells' reads within 0.33 mV.
