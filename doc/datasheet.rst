@@ -18,7 +18,7 @@ Every simulated figure in this document comes from ngspice with the kit's
 models. In every run, sc_array is simulated from its extracted layout and
 every other block from its schematic. The caption of each figure and table
 names its run. Figures quoted from the clean-clone run of ``.ci/run`` at
-commit bb8fe25 are marked as such.
+commit 01eaa8f are marked as such.
 
 Pins
 ----
@@ -67,7 +67,7 @@ The top cell is gavel_strobe (``circuits/gavel_strobe.spice``).
      - read select of each cell, one at a time, in any order and with any pause between reads
    * - vout
      - output, analog
-     - 0.68 to 0.98 V over the span and the corners (inl in the run at bb8fe25), at vss while writing
+     - 0.70 to 0.98 V over the span and the corners (inl in the run at 01eaa8f), the centre read level while no cell is selected, at vss while writing
      - column line, the level of the selected cell
    * - held
      - output
@@ -95,7 +95,7 @@ Operating conditions
      - the cell span is 0.15 to 0.36 V on the trunk
    * - Input centre level
      - 0.778 V (ff) to 0.874 V (ss_cold), 0.798 V at tt
-     - puts the trunk at 0.26 V, as found by func in the run at bb8fe25
+     - puts the trunk at 0.26 V, as found by func in the run at 01eaa8f
    * - Input source impedance
      - 50 ohm
      -
@@ -104,7 +104,7 @@ Operating conditions
      - the benches drive 0.2 ns edges through 50 ohm
    * - vctrl
      - 0.5098 V (ff) to 0.6321 V (ss_cold), 0.5223 V at tt
-     - found for a 1.0 ns step by func in the run at bb8fe25
+     - found for a 1.0 ns step of the steady-state wave by func in the run at 01eaa8f
    * - Select lines
      - 15 ns each, one at a time, any order, any pause
      - the benches drive 0.3 ns edges through 100 ohm
@@ -262,8 +262,8 @@ any pause between reads, and the first read may start 10 ns after held rises.
      - three clock periods
      - design
    * - held after the stop
-     - 119.1 to 119.4 ns
-     - held_timing row (func)
+     - 116.5 to 116.8 ns for a stop 1 ns before a falling clock edge, 146.5 to 146.8 ns for one 1 ns after it
+     - held_timing row and held_late_ns (func, in the run at 01eaa8f)
    * - First read after held
      - at least 10 ns
      - read_pause row
@@ -285,7 +285,7 @@ the fall of its strobe through half the supply, so a negative value means that
 the cell samples before that point. It is a parameter of the waveform model,
 fitted at each corner from block runs on transistors (sc_array extracted, the
 other blocks schematic) by the model bench, and each row names the file of its
-fit in the clean-clone run of ``.ci/run`` at commit 5672f21. The document
+fit in the clean-clone run of ``.ci/run`` at commit 01eaa8f. The document
 Waveform model describes the fit.
 
 .. include:: plots/aperture.rst
@@ -295,7 +295,7 @@ Electrical characteristics
 
 The table holds every row of the specification and every row that the project
 adds, with the bench that measures it and what that bench simulated, from the
-clean-clone run of ``.ci/run`` at commit 5672f21. The limits are the
+clean-clone run of ``.ci/run`` at commit 01eaa8f. The limits are the
 specification's.
 
 .. include:: characteristics.rst
@@ -312,8 +312,9 @@ from its vdd pin, because the readout current of the selected cell is
 supplied by the source in ro_bias. The buffer and the bias stay on while the
 record is held, and ro_bias steers the readout current to vss while writing
 rather than stopping it, so the two modes differ mainly by the switching of
-the delay line. The total while writing is within 2% of the 4.43 mW that func
-measures on the common supply at tt in the run at bb8fe25.
+the delay line. func measured 4.65 mW on the common supply at tt while writing
+in the run at 01eaa8f, against 4.43 mW for the circuit that this table was
+made on.
 
 .. include:: plots/power.rst
 
@@ -331,8 +332,8 @@ mapping onto the kit's cells with the typical Liberty, before placement.
 Characteristic curves
 ---------------------
 
-The curves below, and the power table above, were made on the circuit of
-commit 5672f21, before the straps of the drawn array, the segment parks, the
+The curves below, except the transfer curve, and the power table above, were
+made on the circuit of commit 5672f21, before the straps of the drawn array, the segment parks, the
 column clamp and the stronger readout source. They are listed in
 ``signoff/pending`` until they are made again from the current circuit.
 
@@ -340,7 +341,7 @@ column clamp and the stronger readout source. They are listed in
 
    Read-back level against input for one cell of every half segment, and the
    distance of each read from the line through its end points. From the inl
-   bench at tt in the clean-clone run of ``.ci/run`` at commit bb8fe25 (the
+   bench at tt in the clean-clone run of ``.ci/run`` at commit 01eaa8f (the
    run folder ``build/signoff/gavel_strobe/spec/inl/tt`` of that run). sc_array
    extracted, the other blocks schematic.
 
@@ -424,7 +425,7 @@ Calibration
 ~~~~~~~~~~~
 
 A read-back level is the input through the buffer, the cell and its follower,
-so it carries the chain's gain (0.787 at tt in func, in the run at bb8fe25)
+so it carries the chain's gain (0.786 at tt in func, in the run at 01eaa8f)
 and an offset, both of which move with the corner. Gain and offset can be calibrated by recording
 two known DC input levels and fitting a line for each cell. The sampling
 instants follow the clock edge, the step set by vctrl and each cell's own

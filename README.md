@@ -20,37 +20,51 @@ clk, stop, rst_n ─[wctl]─ start ─[delay_line]┘ (vctrl)
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a clean clone of commit 5672f21, with sc_array simulated from its extracted layout and every other block from its schematic (wctl as its standard cells), in ngspice with the kit's models. The logic rows come from Icarus and OpenROAD, and dynamic_range from the model. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C.
+Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a clean clone of commit 01eaa8f, with sc_array simulated from its extracted layout and every other block from its schematic (wctl as its standard cells), in ngspice with the kit's models. The logic rows come from Icarus and OpenROAD, and dynamic_range from the model. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C. In that run the planted delay-line fault did not apply, because its patch still named the enable instances without their segment park outputs. The patch was brought up to date in commit a8ce82d, whose own clean-clone run is the one that CI time below refers to.
 
 | Row | Limit | Worst | At | Range | Run | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 cells | 0 | tt | | func | met |
-| function | 0 cells | 0 | all | worst cell 0.24 to 1.06% of the swing, against 2% | func | met |
-| power | at most 10 mW | 4.43 mW | tt | | func | met |
-| bandwidth | at least 350 MHz | 419 MHz | ss | 419 to 1298 | bw | met |
-| inl | at most 1% | 0.391% | ss | 0.188 to 0.391 | inl | met |
-| noise | at most 500 uV rms | 349 uV | ff | 322 to 349 | noise (estimate from .noise) | met |
-| droop | at most 10 mV | 4.57 mV | ff | 2.04 to 4.57 | droop | met |
-| step_mismatch | at most 30 ps rms | 17.1 ps | tt, 30 samples | 9.4 to 17.1 | tstep | met |
-| step_tuning | 0.995 to 1.005 ns | 0.9983 ns | tt | 0.9983 to 0.9996 | dltune | met |
-| startup | at most 1000 ns | 369 ns | ss_cold | 294 to 369 | startup | met |
-| array_droop | at most 10 mV | 6.60 mV | ff | 3.57 to 6.60 | array_hold (sc_array alone) | met |
-| model_agreement | at most 1 mV rms | 1.94 mV | ss | 1.04 to 1.94 | model | missed, three attempts recorded |
+| function | 0 cells | 0 | all | worst cell 0.96 to 1.30% of the swing, against 2% | func | met |
+| power | at most 10 mW | 4.65 mW | tt | | func | met |
+| bandwidth | at least 350 MHz | 415 MHz | ss | 415 to 1269 | bw | met |
+| inl | at most 1% | 0.766% | ss | 0.200 to 0.766 | inl | met |
+| noise | at most 500 uV rms | 354 uV | ff | 328 to 354 | noise (estimate from .noise) | met |
+| droop | at most 10 mV | 1.21 mV | ff | 1.09 to 1.21 | droop, worst of four inputs after the stop | met |
+| step_mismatch | at most 30 ps rms | 17.1 ps | tt, 30 samples | 9.5 to 17.1 | tstep | met |
+| step_tuning | 0.995 to 1.005 ns | 0.9981 ns | ss_cold | 0.9981 to 1.0017 | dltune | met |
+| startup | at most 1000 ns | 365 ns | ss_cold | 294 to 365 | startup | met |
+| array_droop | at most 10 mV | 4.05 mV | ff | 0.89 to 4.05 | array_hold (sc_array alone), worst of three trunk levels | met |
+| model_agreement | at most 1 mV rms | 1.93 mV | ss | 0.94 to 1.93 | model | met at tt, missed at the other four corners |
 | logic_bench | 0 failures | 0 of 68 checks | | | wctl_bench | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL and mapped netlist | wctl_reset | met |
 | logic_routing | 0 violations | 0 | | routing, antenna and DRC | wctl_flow | met |
 | logic_setup_slack | at least 0 ns | 0 ns | slow | latch borrowing, see below | wctl_flow | met |
-| logic_hold_slack | at least 0 ns | 0.182 ns | fast | 0.182 to 0.434 | wctl_flow | met |
-| bandwidth_stretch | at least 500 MHz | 419 MHz | ss | 419 to 1298 | bw | missed (stretch) |
-| dynamic_range | at least 60 dB | 57.8 dB | ss | 57.8 to 60.3 | model | missed (stretch) |
+| logic_hold_slack | at least 0 ns | 0.182 ns | fast | | wctl_flow | met |
+| bandwidth_stretch | at least 500 MHz | 415 MHz | ss | 415 to 1269 | bw | missed (stretch) |
+| dynamic_range | at least 60 dB | 57.7 dB | ss | 57.7 to 60.0 | model | missed (stretch) |
 
-The project adds rows of its own, all met. read_memory and record_memory (readmem) give a read's change per volt of the previous read and of the previous record's last read, at most 0.2%, and reach 0.053% (ss_cold) and 0.043% (ff). held_timing asks for held 63 to 125 ns after the stop in func and gets 119.1 to 119.4 ns. In dltune, over two waves in flight, join_order (every join edge after the sampling edge of its tap) keeps at least 32.6 ps, group_order at least 183 ps, and segment_join (every segment joined before its first cell tracks and until its last cell has sampled) at least 1103 ps, all at ff. second_wave_step holds the mean step of the second wave, 32 ns after the first at the same vctrl, to the same 0.995 to 1.005 ns as step_tuning, and gets 0.9955 ns at tt. launch_gate counts no failed case of 11 in wctl_phase at any corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time) are kept in the document Runs outside CI, in doc/.
+The project adds rows of its own, all met.
+
+| Row | Limit | Worst | At | Range | Run |
+|---|---|---|---|---|---|
+| read_memory: a read at one end of the span right after the other end, per volt of that read | at most 0.2% | 0.169% | ss_cold, upward | 0.0025 to 0.169 | readmem |
+| record_memory: a record's first read per volt of the previous record's last read | at most 0.2% | 0.0098% | tt | 0.0016 to 0.0098 | readmem |
+| read_pause: first read 10 ns after held, and reads after 100 ns and 1 us pauses, against the same cell read back to back | at most 0.5 mV | 0.082 mV | ss_cold | 0.0012 to 0.082 | readmem |
+| held_timing: held after a stop while the clock is high | 63 to 125 ns | 116.8 ns | ss_cold | 116.5 to 116.8 | func |
+| join_order: every join edge after the sampling edge of its tap | at least 0 ps | 32.9 ps | ff | 32.9 to 94.8 | dltune |
+| group_order: every group enable after the sampling edge of the tap that sets it | at least 0 ps | 187 ps | ff | 187 to 453 | dltune |
+| segment_join: every segment joined before its first cell tracks and until its last has sampled | at least 0 ps | 1114 ps | ff | 1114 to 1316 | dltune |
+| second_wave_step: mean step of the next wave, 32 ns later at the same vctrl | 0.995 to 1.005 ns | 0.9984 ns | ss_cold | 0.9984 to 1.0001 | dltune |
+| launch_gate: failed cases of 11 in wctl_phase | 0 | 0 | all | | wctl_phase |
+
+A stop while the clock is low gets held one clock period later, 146.5 to 146.8 ns after the stop (func prints it as held_late_ns). func's two records start 5.3 to 5.7 ns before the stop (the earliest window) and 24.5 to 24.8 ns after it (the latest), and the spread of the cells' read offsets over both records, against the chain's gain and offset, is 3.1 to 4.1 mV. droop's four cases (the input after the stop at the top of the span, at its bottom, 0.25 V below it and at 0 V) lie within 0.5 mV of each other at every corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time, the tracks' resistance inserted in the extracted array, and inl with every cell read) are kept in the document Runs outside CI, in doc/.
 
 The document gavel-strobe datasheet, in doc/, gives the minimum, typical and maximum of every row, the timing with the aperture delay at each corner, the power and area of each block, and the main curves. The document Waveform model describes the model and its fit.
 
 ![pulse capture](doc/model_pulse_tt.png)
 
-The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, on transistors and on the model fitted from block runs, referred to the input, from the model bench run `wm_model_tt` at tt (`make pulse`; sc_array extracted, sf_buffer, delay_line and ro_bias schematic, wctl as its standard cells). The two differ by 1.04 mV rms.
+The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, on transistors and on the model fitted from block runs, referred to the input, from the model bench at tt in the clean-clone run of commit 01eaa8f (`build/signoff/gavel_strobe/spec/model/tt`, plotted by `model/plot_pulse.py`; sc_array extracted, sf_buffer, delay_line and ro_bias schematic, wctl as its standard cells). The two differ by 0.94 mV rms.
 
 ## Use
 
@@ -153,25 +167,27 @@ The last patch moves err_mv_rms to 11.6 mV at tt and 31.6 mV at ss_cold in hand-
 
 ## CPU time
 
-Wall seconds of one run, each ngspice run on one thread, from the clean-clone run that made the results above, in which eight runs shared the eight cores.
+Wall seconds of one run, each ngspice run on one thread, from the clean-clone run of commit 01eaa8f that made the results above, in which eight runs shared the eight cores.
 
 | Run | One run | Runs |
 |---|---|---|
-| inl | 990 to 1329 s | 5 |
-| model (four simulations in turn) | 1021 to 1190 s | 5 |
-| func | 613 to 826 s | 5 |
-| droop | 528 to 650 s | 5 |
-| dltune | 209 to 311 s | 5, and 5 more for the planted fault |
-| startup | 174 to 210 s | 5 |
-| tstep, one sample | 59 to 157 s | 30 |
-| wctl_phase | 102 to 132 s | 5 |
-| readmem | 76 to 114 s | 5 |
-| wctl_flow | 74 s | 1 |
-| bw, noise | under 35 s | 5 each |
+| model (four simulations in turn) | 807 to 1029 s | 5 |
+| droop (four records in one run) | 776 to 972 s | 5 |
+| inl | 718 to 960 s | 5 |
+| func (two records) | 533 to 688 s | 5 |
+| dltune | 111 to 301 s | 5, and 5 more for the planted fault |
+| readmem | 126 to 201 s | 5 |
+| startup | 134 to 156 s | 5 |
+| tstep, one sample | 42 to 123 s | 30 |
+| wctl_phase | 70 to 82 s | 5 |
+| wctl_flow | 59 s | 1 |
+| bw, noise | under 25 s | 5 each |
 | wctl_bench, wctl_reset | under 1 s | 1 each, and 1 more for the planted fault |
-| sc_array DRC, LVS and extraction | 10, 3 and 3 s | 1 each |
-| array_hold (sc_array alone), all five corners | 254 s | 5 |
+| sc_array DRC, LVS and extraction | 7, 2 and 2 s | 1 each |
+| array_hold (sc_array alone, three trunk levels in turn) | 53 to 62 s | 5 |
 
-In the model bench at tt the timing run took 216 s of CPU, the noise run 5 s, the array run 301 s and the whole-circuit pulse 621 s.
+In the model bench at tt the timing run took 144 s of CPU, the noise run 10 s, the array run 291 s and the whole-circuit pulse 452 s. The whole-circuit runs above, without the planted fault, add up to about 5.8 hours of CPU, against about 6.7 hours for the same runs before, mainly because inl and func lost their warm-up records and the level benches' vctrl search stops within 5 ps of the step. droop grew, since it now holds four records, and readmem and the model's array run take a 0.2 ns step. array_hold runs three trunk levels in turn, at a 0.2 ns step in place of 20 ps, which moved its figure at ff by 0.04 mV.
 
-The spec check of the whole circuit took 53 minutes on 8 cores, its planted faults 8 minutes and the drawn array's checks 4.5 minutes, so the whole of CI took 66 minutes, more than the 30 minutes aimed at. This is listed in `signoff/pending`. A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
+CI_TIME_SENTENCE
+
+A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
