@@ -3,10 +3,11 @@ gavel-strobe datasheet
 
 gavel-strobe is a 32-cell switched-capacitor waveform memory for IHP SG13G2
 that samples its input every 1.0 ns onto 200 fF cells and reads the frozen
-record out slowly, one cell at a time. It records 32 ns of a signal around a
-stop trigger, as the receiver of a lidar or time-of-flight chip needs. An NMOS
-source follower drives a trunk that is joined to one segment of eight cells at
-a time, so that the input sees only the cells being written.
+record out slowly, one cell at a time. It records 32 ns of a signal in a
+window set by a stop trigger, as the receiver of a lidar or time-of-flight
+chip needs. An NMOS source follower drives a trunk that is joined to one
+segment of eight cells at a time, so that the input sees only the cells being
+written.
 
 .. figure:: datasheet_blocks.png
 

@@ -1,6 +1,6 @@
 # gavel-strobe
 
-gavel-strobe is a 32-cell switched-capacitor waveform memory that samples at 1 GS/s on IHP SG13G2. It is meant for the receiver of an automotive lidar or industrial time-of-flight chip, where it records 32 ns of an echo around a stop trigger and reads it out slowly. It uses the kit's sg13_lv MOS transistors, cap_cmim capacitors and rppd resistors, and runs from one supply of 1.08 to 1.32 V between -40 and 125 C.
+gavel-strobe is a 32-cell switched-capacitor waveform memory that samples at 1 GS/s on IHP SG13G2. It is meant for the receiver of an automotive lidar or industrial time-of-flight chip, where it records 32 ns of an echo, in a window set by a stop trigger that is synchronous with the clock (a range gate), and reads it out slowly. It uses the kit's sg13_lv MOS transistors, cap_cmim capacitors and rppd resistors, and runs from one supply of 1.08 to 1.32 V between -40 and 125 C.
 
 An NMOS source follower drives a short trunk. The trunk feeds four segments of eight cells, and a group switch joins a segment to the trunk only while its cells are written, so the buffer never sees the switches of the other 24 cells. This is what lets every cell carry 200 fF, for low kT/C noise, and still track at more than 350 MHz. A current-starved delay line, launched once per frame by the clock, opens the cells' switches 1.0 ns apart. After a stop the frozen record is read one cell at a time through a PMOS follower in each cell onto one shared column line.
 
