@@ -188,6 +188,6 @@ Wall seconds of one run, each ngspice run on one thread, from the clean-clone ru
 
 In the model bench at tt the timing run took 144 s of CPU, the noise run 10 s, the array run 291 s and the whole-circuit pulse 452 s. The whole-circuit runs above, without the planted fault, add up to about 5.8 hours of CPU, against about 6.7 hours for the same runs before, mainly because inl and func lost their warm-up records and the level benches' vctrl search stops within 5 ps of the step. droop grew, since it now holds four records, and readmem and the model's array run take a 0.2 ns step. array_hold runs three trunk levels in turn, at a 0.2 ns step in place of 20 ps, which moved its figure at ff by 0.04 mV.
 
-CI_TIME_SENTENCE
+In the clean-clone run of commit a8ce82d, the spec check of the whole circuit took 40 minutes on 8 cores, its planted faults 5 minutes and the drawn array's checks under 2 minutes, so the whole of CI took 47 minutes, against 66 before and more than the 30 minutes aimed at. This is listed in `signoff/pending`.
 
 A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
