@@ -202,12 +202,18 @@ alter @vin[pwl] = pattern
 tran 0.1n 2910n 0 0.2n
 
 * reads at the end of their slots
+* A failed measure keeps its old value, so each starts from an impossible level.
 let at = vector(19)
 compose slots values 70 85 100 115 130 145 260 275 1290 1305 1470 1485 1600 1615 2630 2645 2870 2885
 let k = 0
 while k < 18
   let when = slots[k] * 1e-9 + 14.4e-9
+  let level = -1
   meas tran level find v(col) at=$&when
+  if level lt 0
+    echo "readmem: no read at $&when s"
+    quit 1
+  end
   let at[k] = level
   let k = k + 1
 end

@@ -41,7 +41,7 @@ xmdump vss held src vdd sg13_lv_pmos w=80u l=0.13u ng=16 ; matches xmsw
 xmpd col heldb vss vss sg13_lv_nmos w=2u l=0.13u      ; holds col at vss while writing
 
 * park level, mid-span
-* 26 and 94 kohm, about 10 uA: 0.26 V at 1.2 V. The level only has to lie inside the
+* 26 and 94 kohm drawn, about 10 uA: 0.24 V at tt in readmem, with the contacts. The level only has to lie inside the
 * span, so it may follow the supply.
 xparktop vdd vpark vss rppd w=0.5u l=180u b=0
 xparkbottom vpark vss vss rppd w=0.5u l=50u b=0
