@@ -163,6 +163,7 @@ let levels[2] = 0
 let worst = 0
 let worstcell = -1
 let caseindex = 0
+echo "trunk_v cell level hold_ns change_mv" > array_hold_curve.txt
 foreach case $cases
   let level = const.levels[const.caseindex]
   alter @vtrunk[pwl] = [ 0 $&low $&t1 $&low $&t2 $&high $&t3 $&high $&t4 $&low $&t5 $&low $&t6 $&high $&t7 $&high $&t8 $&low $&t9 $&low $&t10 $&high $&t11 $&high $&t12 $&low $&t13 $&low $&t14 $&level ]
@@ -187,6 +188,21 @@ foreach case $cases
     if change > const.worst
       let const.worst = change
       let const.worstcell = index
+    end
+
+    * change on a grid of hold times, for the datasheet
+    foreach hold 0 10 20 50 100 200 300 400 499.5
+      let tpoint = theld + $hold * 1e-9
+      let grid_level = 10
+      meas tran grid_level find v($node) at=$&tpoint
+      if grid_level > 9
+        echo "array_hold: no level of $node $hold ns after its strobe"
+        quit 1
+      end
+      let change_mv = 1000 * (grid_level - held)
+      let hold_ns = $hold + 0.5
+      let trunk_v = const.levels[const.caseindex]
+      echo "$&trunk_v $&index $&held $&hold_ns $&change_mv" >> array_hold_curve.txt
     end
     let index = index + 1
   end

@@ -54,5 +54,15 @@ let rel = gain / gain[0]
 meas ac f3db when rel=0.70710678 fall=1
 let f3db_mhz = f3db / 1e6
 echo "f3db_mhz = $&f3db_mhz"
+
+* response for the datasheet
+echo "frequency_hz gain_db" > bw_response.txt
+let point = 0
+while point < length(rel)
+  let frequency_hz = real(frequency[point])
+  let gain_db = db(rel[point])
+  echo "$&frequency_hz $&gain_db" >> bw_response.txt
+  let point = point + 1
+end
 .endc
 .end

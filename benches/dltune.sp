@@ -41,7 +41,7 @@ xarray vdd 0 trunk
 
 .control
 set num_threads=1
-set vctrl_save = ( s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb3 )
+set vctrl_save = ( start vctrl s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb3 )
 set vctrl_source = vcontrol
 set vctrl_first = s0
 set vctrl_final = s31
@@ -133,5 +133,36 @@ echo "group_margin2_ps = $&group_margin2_ps"
 echo "segment_margin_ps = $&segment_margin_ps"
 echo "vctrl_v = $vctrl_v"
 echo "vctrl_tries = $vctrl_tries"
+
+* both waves of every try, for the datasheet
+* Each try of the search left its own plot, tran1 to tran3 in the order run, and no other
+* analysis has run, so the count of plots tells whether that still holds.
+let plot_count = $#plots
+if plot_count ne $vctrl_tries + 1
+  echo "dltune: $&plot_count plots after $vctrl_tries tries"
+  quit 1
+end
+echo "vctrl_v step1_ns step2_ns latency1_ns latency2_ns" > dltune_tries.txt
+foreach try 1 2 3
+  if $try le $vctrl_tries
+    setplot tran$try
+    let try_vctrl = v(vctrl)[0]
+    foreach wave 1 2
+      let tstart = -1
+      let tfirst = -1
+      let tlast = -1
+      meas tran tstart when v(start)=$&half rise=$wave
+      meas tran tfirst when v(s0)=$&half fall=$wave
+      meas tran tlast when v(s31)=$&half fall=$wave
+      if tstart lt 0 or tfirst le tstart or tlast le tfirst
+        echo "dltune: try $try has no complete wave $wave"
+        quit 1
+      end
+      let try_step_$wave = (tlast - tfirst) / 31 * 1e9
+      let try_latency_$wave = (tfirst - tstart) * 1e9
+    end
+    echo "$&try_vctrl $&try_step_1 $&try_step_2 $&try_latency_1 $&try_latency_2" >> dltune_tries.txt
+  end
+end
 .endc
 .end

@@ -1,15 +1,17 @@
 gavel-strobe droop: held cells at both ends of the span, 500 ns after the stop, four inputs in hold
 .include ../circuits/gavel_strobe.spice
 
-* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
-* dltune, which judges the mean step, keeps the tighter setting.
-.option reltol=3e-4
+* At reltol 1e-3, with case 0 launched from idle, droop_mv moved from 1.09 to 0.97 mV at tt
+* and from 1.17 to 1.50 mV at ss against runs at 3e-4, in 60% of the time. Levels carry
+* more error at this setting (func at ss_cold moved by 2 mV), so the other level benches
+* keep 3e-4. dltune, which judges the mean step, keeps the tighter setting.
+.option reltol=1e-3
 
 .param tclk = 32n
 .param thigh = 12.8n
 .param tedge = 0.2n
 .param tfirst = 4n
-.param tcase0 = {tfirst + tclk}
+.param tcase0 = {tfirst}
 .param tcase = {19*tclk}
 .param tstop = 9.3n
 * held follows its clock edge by 0.4 to 0.6 ns, so the first read starts at least 10 ns after it
@@ -38,7 +40,7 @@ vin vinsrc 0 pwl(0 0.8 1u 0.8)
 rin vinsrc vin 50
 
 * clock, stop and reset
-* Case 0 is the second wave after the operating point, and every later case the first wave
+* Case 0 is the first wave after the operating point, and every later case the first wave
 * after a re-arm. Each is stopped 9.3 ns after its launch and re-armed after its second
 * block of reads, 19 clock periods after its launch.
 vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
@@ -148,7 +150,9 @@ alter @vin[pwl] = [ 0 $vcm 1e-6 $vcm ]
 
 * Operating points from here on come from a pseudo-transient alone. Newton, gmin and
 * source stepping fail at the cold corners and cost minutes before it runs anyway.
-optran 0 0 0 10n 10u 0
+* It ends at 3 us, where every bias node at tt is that of a 10 us run to seven digits,
+* in half the time.
+optran 0 0 0 10n 3u 0
 
 set vctrl_save = ( v(clk) v(s0) v(s31) v(last) )
 set vctrl_source = vcontrol
@@ -159,33 +163,25 @@ set vctrl_end = last
 * taken as it is. The levels do not depend on the step to that degree, and at most corners
 * this saves one whole-circuit try.
 set vctrl_tolerance = 5e-12
+* Every case is a wave launched from idle, so the search tunes the first wave.
+set vctrl_wave = 1
 .endc
 
 .include vctrl_search.sp
 
 .control
-* timing of both waves of the chosen try
-* Case 0 is a wave launched 32 ns after another, and the later cases are launched from
-* idle, with a latency and step of their own, so each frame is placed with the timing of
-* its kind.
+* launch and latency of the chosen try, whose wave is case 0
 meas tran tedge1 when v(clk)=$&half rise=1
-meas tran tedge2 when v(clk)=$&half rise=2
 meas tran tsample1 when v(s0)=$&half fall=1
-meas tran tsample2 when v(s0)=$&half fall=2
-meas tran tfinal1 when v(s31)=$&half fall=1
-let latency_idle = tsample1 - tedge1
-let latency_steady = tsample2 - tedge2
-let step_idle = (tfinal1 - tsample1) / 31
-set launch = "$&tedge2"
-set latency_idle = "$&latency_idle"
-set latency_steady = "$&latency_steady"
-set step_idle = "$&step_idle"
+let latency = tsample1 - tedge1
+set launch = "$&tedge1"
+set latency = "$&latency"
 
 * one frame a case: segments 0 and 3 at the bottom, 1 at the top, 2 mixed in pairs
 * The input moves to the case's level just after cell 31 has sampled and stays there until
-* the re-arm, when it goes to the bottom for the next frame. Case 0 follows a frame at the
-* centre level. The cases hold the input at the top of the span, at its bottom, 0.25 V
-* below it and at 0 V.
+* the re-arm, when it goes to the bottom for the next frame. Case 0 follows the operating
+* point at the centre level. The cases hold the input at the top of the span, at its
+* bottom, 0.25 V below it and at 0 V.
 * every level change starts just after the cell before it has sampled
 compose change values -1 8 16 18 20 22 24
 compose after values 0 1 0 1 0 1 0
@@ -201,13 +197,8 @@ let point = 2
 let case = 0
 while case < cases
   let frame_launch = $launch + case * tcase
-  if case eq 0
-    let base = frame_launch + $latency_steady
-    let step = $vctrl_step
-  else
-    let base = frame_launch + $latency_idle
-    let step = $step_idle
-  end
+  let base = frame_launch + $latency
+  let step = $vctrl_step
   let n = 0
   while n < 8
     if n lt 7
@@ -244,15 +235,29 @@ compose cells values 4 12 19 21 28
 echo "case cell hold_after_sample hold_before_held first_read second_read" > droop_cells.txt
 let case = 0
 while case < cases
-  let wave = case + 2
+  let wave = case + 1
   let record = case + 1
+  let theld = -1
   meas tran theld when v(held)=$&half rise=$&record
+  if theld lt 0
+    echo "droop: held did not rise in case $&case"
+    quit 1
+  end
   let before_held = theld - 1e-9
   let k = 0
   foreach hold xarray.xcell4.hold xarray.xcell12.hold xarray.xcell19.hold xarray.xcell21.hold xarray.xcell28.hold
     let cell = cells[k]
     set cell = "$&cell"
+    let sampled = -1
+    let early = -1
+    let late = -1
+    let first_read = -1
+    let second_read = -1
     meas tran sampled when v(s$cell)=$&half fall=$&wave
+    if sampled lt 0
+      echo "droop: cell $cell did not sample in case $&case"
+      quit 1
+    end
     let after_sample = sampled + 1e-9
     meas tran early find v($hold) at=$&after_sample
     meas tran late find v($hold) at=$&before_held
@@ -260,6 +265,10 @@ while case < cases
     let second = tcase0 + case * tcase + tsecond + k * tslot + 14.4e-9
     meas tran first_read find v(vout) at=$&first
     meas tran second_read find v(vout) at=$&second
+    if early lt 0 or late lt 0 or first_read lt 0 or second_read lt 0
+      echo "droop: no level of cell $cell in case $&case"
+      quit 1
+    end
     echo "$&case $cell $&early $&late $&first_read $&second_read" >> droop_cells.txt
     let k = k + 1
   end

@@ -129,12 +129,22 @@ def compute(folder):
         raise RecordError("written_swing must be positive")
 
     records = {}
+    read_cells = None
     for record in RECORDS:
         rows = sorted((row for row in cells if int(row["record"]) == record), key=lambda row: row["cell"])
-        if [int(row["cell"]) for row in rows] != list(range(32)):
-            raise RecordError(f"func_reads.txt must hold cells 0 to 31 of record {record} once each")
-        records[record] = ([int(row["kind"]) for row in rows], [row["read"] for row in rows])
-    if len(cells) != 32 * len(RECORDS):
+        numbers = [int(row["cell"]) for row in rows]
+        if len(set(numbers)) != len(numbers) or not set(numbers) <= set(range(32)):
+            raise RecordError(f"func_reads.txt must hold each read cell of record {record} once, from 0 to 31")
+        if read_cells is not None and numbers != read_cells:
+            raise RecordError("the two records were not read in the same cells")
+        read_cells = numbers
+        kinds = [int(row["kind"]) for row in rows]
+        for segment in range(4):
+            found = {kind for number, kind in zip(numbers, kinds) if number // 8 == segment}
+            if not {LOW, HIGH} <= found:
+                raise RecordError(f"record {record} has no low and high cell read in segment {segment}")
+        records[record] = (kinds, [row["read"] for row in rows])
+    if sum(len(kinds) for kinds, _ in records.values()) != len(cells):
         raise RecordError(f"func_reads.txt holds a record other than {list(RECORDS)}")
 
     result = judge(records, limits[0]["min_swing"])

@@ -1,4 +1,4 @@
-gavel-strobe model timing: strobe and group edges of the delay line, two waves 32 ns apart
+gavel-strobe model timing: the delay line's first two frames at two control points, with the array as its load
 .include @header@
 .include @netlist@
 
@@ -17,9 +17,8 @@ vdd vdd 0 {vdd}
 vcontrol vctrl_source 0 @vctrl@
 rcontrol vctrl_source vctrl 1k
 
-* two clock edges after a quiet stretch, as the judged frame of a level bench follows its
-* warm-up, through the write control's own launch gate (inverter, then nor2)
-vclk clksrc 0 pwl(@clock@)
+* clock from the start, through the write control's own launch gate (inverter, then nor2)
+vclk clksrc 0 pulse(0 {vdd} 4n 0.2n 0.2n 12.6n 32n)
 rclk clksrc clk 50
 xlaunch_inv clkb clk vdd 0 sg13g2_inv_1
 xlaunch start 0 clkb vdd 0 sg13g2_nor2_1
@@ -48,20 +47,17 @@ xarray vdd 0 trunk
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb0 gb1 gb2 gb3 last
+save clk s0 s8
 
 * A pseudo-transient operating point takes a fifth of the time that Newton with gmin
 * stepping takes here.
 optran 0 0 0 10n 10u 0
 
-* both waves at the start point, with the time steps of the level benches
+* the same frames at both control points, each from its own operating point
 tran 0.5n @end@ 0 5n
-wrdata model_edges.txt clk s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 g0 g1 g2 g3 gb0 gb1 gb2 gb3
-
-* first wave at a second control point as far as cell 8, for the slope of the step law
+wrdata model_timing_first.txt clk s0 s8
 alter vcontrol dc = @second@
-stop when v(s12) > $&half
-tran 0.5n @second_end@ 0 5n
-wrdata model_second.txt clk s0 s8
+tran 0.5n @end@ 0 5n
+wrdata model_timing_second.txt clk s0 s8
 .endc
 .end

@@ -76,6 +76,12 @@ noise v(xarray.xcell29.hold) vsrc dec 10 1k 100g
 let track_uv_rms = onoise_total / $gain_track * 1e6
 set track_uv_rms = "$&track_uv_rms"
 echo "track_uv_rms = $&track_uv_rms"
+* spectra sit in the plot before the integrated one
+set total_plot = $curplot
+setplot previous
+let track_density = onoise_spectrum / $gain_track
+wrdata noise_track.txt track_density
+setplot $total_plot
 
 * hold: cell 29 read onto col, 100 kHz to 1 GHz
 * Noise below 100 kHz hardly moves within the microsecond from the stop to the last
@@ -94,6 +100,11 @@ alter iprobe ac = 0
 noise v(col) vsrc dec 10 100k 1g
 let hold_uv_rms = onoise_total / ($gain_track * $gain_read) * 1e6
 echo "hold_uv_rms = $&hold_uv_rms"
+set total_plot = $curplot
+setplot previous
+let hold_density = onoise_spectrum / ($gain_track * $gain_read)
+wrdata noise_hold.txt hold_density
+setplot $total_plot
 
 let vin_uv_rms = sqrt($track_uv_rms^2 + hold_uv_rms^2)
 echo "vin_uv_rms = $&vin_uv_rms"

@@ -38,6 +38,21 @@ def step_rms(times):
     return math.sqrt(sum((step - mean) ** 2 for step in steps) / len(steps))
 
 
+def mean_step(times):
+    return (times[-1] - times[0]) / (len(times) - 1)
+
+
+def rms_at_nominal(times, nominal=1e-9):
+    """rms of the steps referred to the nominal step, never below the simulated one.
+
+    The search stops at a mean step within a few percent of the nominal one.
+    Mismatch moves each stage's delay about in proportion to that delay, so a run
+    with a shorter mean step is scaled up to the nominal step. A run with a
+    longer one is left as it is, which overstates the spread a little.
+    """
+    return step_rms(times) * max(1.0, nominal / mean_step(times))
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -45,11 +60,13 @@ def main():
         return 2
     try:
         times = read_times(Path(folder) / FILE)
-        rms = step_rms(times)
+        rms = rms_at_nominal(times)
     except (OSError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
     print(f"step_rms_ps = {rms * 1e12:.3f}")
+    print(f"simulated_rms_ps = {step_rms(times) * 1e12:.3f}")
+    print(f"mean_step_ns = {mean_step(times) * 1e9:.5f}")
     return 0
 
 

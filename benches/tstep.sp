@@ -11,9 +11,10 @@ vdd vdd 0 {vdd}
 * converge without a shunt on it.
 .option rshunt=1e12
 
-* The spread of the steps comes within 0.01 ps of a run at reltol 1e-4 (sample 1 at tt)
-* in 70% of its time. The mean step moves by 0.1%, and dltune judges that at 1e-4.
-.option reltol=3e-4
+* The spread of the steps comes within 0.04 ps of a run at reltol 3e-4 (sample 1 at tt)
+* in 69% of its time, and that run came within 0.01 ps of one at 1e-4. dltune judges the
+* mean step, at 1e-4.
+.option reltol=1e-3
 
 * control voltage
 vcontrol vctrl_source 0 0
@@ -50,9 +51,10 @@ set vctrl_source = vcontrol
 set vctrl_first = s0
 set vctrl_final = s31
 set vctrl_end = last
-* A sample whose mean step is within 2% of 1.0 ns is measured as it is. Its deviations
-* scale with the step, so the figure moves by 2% at most, and most samples need one try.
-set vctrl_tolerance = 20e-12
+* A sample whose mean step is within 5% of 1.0 ns is measured as it is, and tstep.py refers
+* its spread to 1.0 ns. The first try of every sample came within 4% at tt, so no sample
+* needs a second one.
+set vctrl_tolerance = 50e-12
 * The search judges the first wave from idle, because the spread of the steps is what
 * counts here, and it hardly moves between the waves. On sample 1 at tt (schematic) it is
 * 15.150 ps on the first wave and 15.161 ps on the second, against the specification's

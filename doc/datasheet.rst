@@ -333,10 +333,13 @@ mapping onto the kit's cells with the typical Liberty, before placement.
 Characteristic curves
 ---------------------
 
-The curves below, except the transfer curve, and the power table above, were
-made on the circuit of commit 5672f21, before the straps of the drawn array, the segment parks, the
-column clamp and the stronger readout source. They are listed in
-``signoff/pending`` until they are made again from the current circuit.
+The bandwidth, noise, droop and step curves below are drawn from the run
+folders of the sign-off benches named in their captions, which write their
+curve data there. The images of this revision and the power table above
+were made by the former sheet decks on the circuit of commit 5672f21,
+before the straps of the drawn array, the segment parks, the column clamp and
+the stronger readout source. They are listed in ``signoff/pending`` until
+they are drawn again from a clean-clone run of ``.ci/run``.
 
 .. figure:: datasheet_transfer.png
 
@@ -348,42 +351,56 @@ column clamp and the stronger readout source. They are listed in
 
 .. figure:: datasheet_bandwidth.png
 
-   Response from the 50 ohm source to the hold node of cell 29, with cells 29
-   to 31 tracking and group 3 joined, the input at the top of the span. From
-   the testbench sheet_bw, which is the bw bench writing out its response, at
-   tt (``build/signoff/ds_sheet_bw_tt``) and ss
-   (``build/signoff/ds_sheet_bw_ss``). sc_array extracted, sf_buffer and
-   ro_bias schematic.
+   Response from the 50 ohm source to the hold node of cell 29, against its
+   level at 10 kHz, with cells 29 to 31 tracking and group 3 joined and the
+   input at the top of the span. From the bw bench at tt and ss in the
+   clean-clone run of ``.ci/run`` (the run folders
+   ``build/signoff/gavel_strobe/spec/bw/tt`` and ``bw/ss`` of that run). The
+   bench writes every point of its AC sweep, so the -3 dB points are those of
+   the bandwidth row. sc_array extracted, sf_buffer and ro_bias schematic.
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise density of the tracking path (at the hold node of cell
    29) and of the readout path (the cell read onto col into 1 pF), estimated
-   from .noise because ngspice has no periodic noise analysis. From the
-   testbench sheet_noise, the noise bench writing out its spectra, at tt moved
-   to 125 C (``build/signoff/ds_sheet_noise_tt``). sc_array extracted,
-   sf_buffer and ro_bias schematic.
+   from .noise because ngspice has no periodic noise analysis. From the noise
+   bench at tt, which runs at 125 C, in the clean-clone run of ``.ci/run``
+   (the run folder ``build/signoff/gavel_strobe/spec/noise/tt_temp_125`` of
+   that run). The spectra are those of the bench's own two .noise sweeps.
+   sc_array extracted, sf_buffer and ro_bias schematic.
 
 .. figure:: datasheet_droop.png
 
    Change of every held cell of the array against the time since its strobe
-   fell, at 125 C. Half the cells hold the top of the span and half the
-   bottom, each against a segment left at the other end. From the testbench
-   sheet_droop, the array_hold bench measured on a grid of hold times, at tt
-   and ff moved to 125 C (``build/signoff/ds_sheet_droop_tt`` and
-   ``build/signoff/ds_sheet_droop_ff``). sc_array alone, extracted, with its
-   strobes and trunk driven by the testbench. The droop row itself is
-   measured on the whole circuit.
+   fell, at 125 C, for each level that trunk moves to once the wave has
+   passed: the bottom of the span, its top and 0 V. The cells are written in
+   blocks of four at both ends of the span, and each band covers all 32. The
+   legend gives the largest change at 500 ns, which is the array_hold figure
+   for that level. From the array_hold bench of the drawn array at tt and ff,
+   which run at 125 C, in the clean-clone run of ``.ci/run`` (the run folders
+   ``build/signoff/sc_array/spec/array_hold/tt_temp_125`` and
+   ``ff_temp_125`` of that run), measured on nine hold times. sc_array alone,
+   extracted, with its strobes and trunk driven by the testbench. The droop
+   row itself is measured on the whole circuit.
 
 .. figure:: datasheet_step.png
 
-   Mean sampling step of one wave against vctrl, from the fall of s0 to the
-   fall of s31, and the delay from start to the fall of s0 at a 1.0 ns step.
-   From the testbench sheet_step at tt, ss and ff
-   (``build/signoff/ds_sheet_step_tt``, ``build/signoff/ds_sheet_step_ss`` and
-   ``build/signoff/ds_sheet_step_ff``), the delay line loaded by the array and
-   started by a standard-cell buffer. sc_array extracted, delay_line
-   schematic.
+   Mean sampling step of the recorded wave against vctrl, from the fall of s0
+   to the fall of s31. The points are the tries of the vctrl search of the
+   dltune bench at all five corners, in the clean-clone run of ``.ci/run``
+   (the run folders ``build/signoff/gavel_strobe/spec/dltune/CORNER`` of that
+   run), with the delay line loaded by the extracted array and started every
+   32 ns by a standard-cell buffer (delay_line schematic). The legend gives
+   each corner's vctrl and slope at a 1.0 ns step, and the delay from start
+   to the fall of s0 of the recorded wave there. The search stops within 2 ps
+   of 1.0 ns after one to three tries, all within a few mV of each other, so
+   a corner with one try has no slope. The lines over the control range are
+   the delay table of ``tables/delay_table.py`` (one wave from idle, delay_line
+   schematic with the array's gates as capacitors). A sweep of the extracted
+   circuit at 16 points from 0.38 to 1.2 V, made once outside CI at tt with
+   the former sheet_step deck, took 13 CPU minutes and lay within 0.4 ps a
+   step of the table at the ten points that both hold, so it is not run for
+   every corner.
 
 .. figure:: sc_array_layout.png
 

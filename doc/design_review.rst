@@ -364,6 +364,30 @@ the waveform model and the tracking across the span, and are listed in
        Design failures, section Bias and readout, gives the cause of the
        disagreement.
      - readmem at every corner (read_memory, record_memory).
+   * - 27
+     - model_agreement was judged on a whole-circuit run at reltol 3e-4,
+       whose own spread (0.28 mV in func's levels) exceeded the miss at tt
+       (0.04 mV).
+     - moderate
+     - The pulse run, and the training run that the write side is fitted
+       from, take the configuration's reltol of 1e-4 and a 0.2 ns maximum
+       step.
+     - The model bench at every corner.
+   * - 28
+     - The model had one aperture for every level, and col is kicked at every
+       group edge. The NMOS switch with 70 ps strobe edges moves its sampling
+       instant by about 15 ps over the span, about 2 mV on a 200 mV, 1 ns
+       edge.
+     - moderate
+     - The tracking time constant and the aperture follow the level
+       (tau_level, aperture_level), fitted from frames of edges that the
+       whole circuit writes with its own strobes and group edges, so the
+       kicks on col and trunk are in the training frames. The read offset
+       is set by reads of the training run's frozen frame, so the column's
+       state after writing is in it too.
+     - The model bench at every corner, which prints the fit's residual on
+       the frames of edges (tracking_fit_mv_rms) and the error of the held
+       levels of the judged frame (held_err_mv_rms).
    * - 29
      - A noise figure that rests on an rppd resistor needs the resistor to
        make noise in .noise.

@@ -5,8 +5,9 @@ The waveform model (``model/model.py``) stands in for the transistors when a
 system runs long records. Given the input waveform at the 50 ohm source, vctrl,
 the clock and a stop time, it returns the 32 levels that the memory reads back
 at vout, frame after frame. It needs numpy alone, and its parameters are fitted
-at each corner by the model bench (``model/bench.py``) from block runs, never
-typed in.
+at each corner by the model bench (``model/bench.py``) from a training run of the
+whole circuit and three block runs, never typed in. The model assumes that the
+memory starts writing at the clock's first edge and writes until the stop.
 
 Equations
 ---------
@@ -16,11 +17,21 @@ Sampling instants
    before the first falling edge after the stop, which is the rule of the write
    control. Cell i samples at
 
-   t_i = t_launch + latency_fixed + latency_steps * T + i * T + tap_offset_i
+   t_i = t_launch + latency + i * T + tap_offset_i
 
-   where t_launch is the 50% point of that clock edge and the step T follows
-   vctrl as 1/T = 1/step_ref + step_slope * (vctrl - vctrl_ref). Cell i joins
-   its segment three steps before it samples.
+   where t_launch is the 50% point of that clock edge. Each wave kicks the
+   starver bias of the delay line, so the step of a line that has just started
+   writing is shorter than that of a line that has written for a long time, and
+   the difference decays with settle_tau. With a = t_launch minus the first
+   clock edge of writing,
+
+   T = T_run * (1 - step_settle * exp(-a / settle_tau))
+
+   latency = latency_fixed + latency_steps * T_run - latency_settle * exp(-a / settle_tau)
+
+   and the long-running step follows vctrl as
+   1/T_run = 1/step_ref + step_slope * (vctrl - vctrl_ref). Cell i joins its
+   segment three steps before it samples.
 
 Buffer
    The buffer's gain above a few MHz is short of its DC gain by slow_fraction,
@@ -32,16 +43,25 @@ Buffer
    where x_slow is x through a pole at slow_tau.
 
 Tracking
-   The hold node follows x_b through one pole with the time constant tau,
-   which stands for the 50 ohm source, the buffer, trunk, group switch, segment,
-   cell switch and hold capacitor together. It starts from the cell's own sample
-   of the previous frame at its join, and the held sample is the tracked level at
-   t_i + aperture.
+   The tracked level y follows x_b through one pole whose time constant grows
+   with the level, because the switch's overdrive falls towards the top of the
+   span:
+
+   dy/dt = (x_b - y) / (tau * (1 + tau_level * (y - centre)))
+
+   y starts from the cell's own sample of the previous frame at its join. The
+   switch opens earlier at a higher level, so the held sample is y at
+
+   t_i + aperture + aperture_level * (x(t_i) - centre)
 
 Cell transfer
    A tracked level y is held as
 
    h = write_offset + write_gain * (y - centre) + write_curvature * (y - centre)^2 + write_cell_offset_i
+
+   h is the level that a frozen frame keeps once its last strobe and group
+   edges have passed, so each cell's share of those edges is in
+   write_cell_offset.
 
 Write memory
    A cell that joins still holds its sample of the previous frame and kicks the
@@ -63,12 +83,7 @@ Readout
    and a read keeps read_memory of the difference between the read before it
    and read_offset. The first read of a record, and a read after a pause,
    has none, because the column clamp holds vout near read_offset while no
-   cell is read. read_memory is fitted from the array run's two readouts of
-   one record, in bit-reversed order and back, from the difference of each
-   cell's two reads. The readout has
-   no offset per cell. A trial of the array run at tt with a second, flat read
-   record (schematic blocks, extracted array, folder not kept) fitted the
-   offsets of single cells' reads within 0.33 mV.
+   cell is read. The readout has no offset per cell.
 
 Noise
    Each held level gets a Gaussian draw of write_noise and each read one of
@@ -79,19 +94,29 @@ Noise
 Parameters
 ----------
 
-Every parameter is fitted at the run's own corner from three block runs. The
-timing run (``benches/model_timing.sp``) simulates the delay line with the array
-as its load and the write control's launch gate, two waves 32 ns apart after a
-quiet stretch, and a first wave at a second vctrl. The array run
-(``benches/model_array.sp``) simulates sf_buffer, sc_array and ro_bias with the
-strobe and group edges of the timing run's second wave replayed into the array.
-It writes a frame at the centre that is not judged, five frames at the centre,
-the top and the bottom of the span (each level twice, the first time after a
-level change), and a triangle of 1 ns edges, then stops and reads all 32 cells
-in bit-reversed order, so that consecutive reads are far apart in the record.
-The held levels are probed on the hold nodes. The noise run (``benches/model_noise.sp``) finds the centre input level
-and runs .noise in track and in hold. The array is the extracted layout in every
-run, and the other blocks are their schematics.
+Every parameter is fitted at the run's own corner from four runs, in which
+sc_array is the extracted layout and the other blocks are their schematics.
+
+Training run (``benches/model_circuit.sp``)
+   The whole circuit, as in the pulse run, writes eleven frames from its own
+   delay line at the delay table's vctrl for a 1.0 ns step. Frames 1 to 5 are
+   held at the centre, the top and the bottom of the span (each level twice,
+   the first time after a level change), frames 6 to 8 carry edges between
+   random levels every 2.25 ns, so that consecutive edges fall a quarter of a
+   step later against the sampling instants (1 ns ramps in two frames, 0.3 ns
+   in one), and frames 9 and 10 are at the centre. A stop freezes frame 10.
+   The strobes and the hold nodes are probed.
+Timing run (``benches/model_timing.sp``)
+   The delay line with the write control's launch gate and the array as its
+   load runs its first three frames at the training run's vctrl and at 20 mV
+   more, each from its own operating point.
+Read run (``benches/model_read.sp``)
+   sf_buffer, sc_array and ro_bias, with the 32 hold nodes set across the
+   span, rising with the cell, hold for 100 ns and then read the record in
+   bit-reversed order and once more in the opposite order, so that every cell
+   is read after two different cells.
+Noise run (``benches/model_noise.sp``)
+   finds the centre input level and runs .noise in track and in hold.
 
 .. list-table::
    :header-rows: 1
@@ -102,32 +127,36 @@ run, and the other blocks are their schematics.
      - Fitted from
    * - vctrl_ref
      - V
-     - vctrl of the timing run, the delay table's point for a 1.0 ns step
-     - timing run
-   * - step_ref
-     - s
-     - mean step of the second wave at vctrl_ref
-     - timing run
+     - vctrl of the training run, the delay table's point for a 1.0 ns step
+     - training run
+   * - step_ref, step_settle, settle_tau
+     - s, 1, s
+     - long-running step at vctrl_ref, its shortfall when writing starts, and
+       the time constant of its settling
+     - training run, frames 1 to 10
    * - step_slope
      - 1/(s V)
      - change of 1/step per volt of vctrl
-     - timing run, both control points
-   * - latency_fixed, latency_steps
-     - s, 1
-     - clock edge to the fall of s0, as a fixed part and a number of steps
-     - timing run, both control points
+     - timing run, frame 2 at both control points
+   * - latency_fixed, latency_steps, latency_settle
+     - s, 1, s
+     - clock edge to the fall of s0: a fixed part, a number of long-running
+       steps, and its shortfall when writing starts
+     - training run, and the timing run for latency_steps
    * - tap_offset
      - s
      - fall of each strobe against the straight line from s0 to s31
-     - timing run, second wave
-   * - tau
-     - s
-     - time constant of the cell branch from the 50 ohm source to the hold capacitor
-     - array run, triangle frame
-   * - aperture
-     - s
+     - training run, frames 1 to 10
+   * - tau, tau_level
+     - s, 1/V
+     - time constant of the cell branch from the 50 ohm source to the hold
+       capacitor at the centre, and its change per volt of level
+     - training run, frames of edges
+   * - aperture, aperture_level
+     - s, s/V
      - lag of the effective sampling instant behind the 50% fall of the strobe
-     - array run, triangle frame
+       at the centre, and its change per volt of input
+     - training run, frames of edges
    * - centre
      - V
      - input level that puts the buffer output at 0.26 V
@@ -135,39 +164,46 @@ run, and the other blocks are their schematics.
    * - write_offset, write_gain, write_curvature
      - V, 1, 1/V
      - held level against input at DC, about centre
-     - array run, frames at three levels
+     - training run, frames at three levels
    * - write_cell_offset
      - V
-     - offset of each cell's held level
-     - array run, frames at three levels
+     - offset of each cell's held level, with its share of the frame's later
+       edges
+     - training run, frames at three levels and the frozen frame
    * - slow_fraction, slow_tau
      - 1, s
      - shortfall of the buffer's gain above a few MHz and its recovery
-     - array run, frames after a level change
+     - training run, frames after a level change
    * - write_memory
      - 1
      - held error per volt between the old and new level of the cell that joins two taps later
-     - array run, frames after a level change
+     - training run, frames after a level change
    * - hold_centre
      - V
      - mean held level at the centre input
-     - array run
+     - training run
    * - droop_rate, droop_level
      - V/s, 1/s
      - loss of a held level at hold_centre, and its change per volt of level
-     - array run, hold before held rises
+     - read run, hold before held rises
    * - read_offset, read_gain, read_curvature
      - V, 1, 1/V
      - read level against held level, about hold_centre
-     - array run, reads
+     - read run
    * - read_memory
      - 1
      - change of a read per volt of the read before it, against read_offset
-     - array run, reads
+     - read run, from the difference of each cell's two reads
    * - write_noise, read_noise
      - V
      - rms noise of a held level and of a read, estimated from .noise
      - noise run
+
+The fitted parameters of each corner are committed in
+``model/parameters/CORNER.json``, generated by ``make pulse CORNER=C`` from the
+model bench and never edited by hand. ``make model`` (or
+``make model CORNER=ss``) runs the model on a long record with those files
+alone, with no simulation.
 
 Calibration from the parameters
 -------------------------------

@@ -15,31 +15,58 @@ from simulate import SimulationError
 
 CLOCK = model.Clock(first_edge=4.1e-9, period=32e-9, high=12.8e-9)
 CLOCK_START = 4e-9
-CLOCK_EDGE = 0.2e-9
 SPREAD = 0.02
 SPAN = 0.25
 SLOT = 15e-9
 READ_LEAD = 134.7e-9
 READ_SAMPLE = 14.4e-9
 STOP_PHASE = 9.3e-9
-REARM = 664e-9
-WARMUP_READS = 182e-9
-WARMUP_STOP = CLOCK_START + CLOCK.period + STOP_PHASE
 PROBE = 20e-9
-HELD_DELAY = 0.3e-9
 PULSE_HEIGHT = 0.2
 PULSE_RISE = 7.5e-9
-TIMING_FIRST = CLOCK_START + 20 * CLOCK.period
-EDGE_FRACTIONS = (0.03, 0.1, 0.3, 0.5, 0.7, 0.9, 0.97)
 
-# The array run reads its cells in bit-reversed order, so that the read before each read
+# training run: frames 0 to 5 at three levels, 6 to 8 of edges, 9 and 10 at the centre, the
+# last one frozen by a stop; the timing run's frames 0 and 1 at both control points, as far as
+# cell 8
+TRAINING_FRAMES = 11
+TIMING_FRAMES = 2
+TIMING_CELL = 8
+FROZEN_AFTER = 8e-9
+
+# Group 0 of the next frame joins at tap -5, as cell 27 samples, so in frames written back
+# to back cell 27 samples the kick of that join, which a frozen record never sees. Its
+# offset comes from the frozen frame alone, it takes the shared gain, and the tracking
+# fit leaves it out.
+NEXT_JOIN_CELL = 32 - 5
+DC_LEVELS = (0.0, 0.0, 1.0, 1.0, -1.0, -1.0)
+LATENCY_GUESS = 6.35e-9
+CHANGE_AFTER = 31.45e-9
+
+# Edges come every 2.25 ns, so that consecutive edges fall a quarter of a step later
+# against the sampling instants. Two frames have 1 ns ramps and one 0.3 ns ramps.
+EDGE_PERIOD = 2.25e-9
+EDGE_RAMPS = (1e-9, 1e-9, 0.3e-9)
+EDGE_SEED = 5
+
+# read run: a staircase written a cell every 2 ns, a quiet hold, then the record read twice
+READ_WRITE_START = 10e-9
+READ_WRITE_PITCH = 2e-9
+READ_HELD = 250e-9
+READ_START = 265.6e-9
+READ_SETTLE = 60e-9
+PULSE_FRAME = 3
+
+# The training run reads four cells of its frozen frame, which sets the read offset of the
+# whole circuit; the read run gives the rest of the readout.
+CALIBRATION_CELLS = (4, 12, 20, 28)
+
+# The read run reads its cells in bit-reversed order, so that the read before each read
 # is far from it in the record and the read memory is told apart from the read gain.
 READ_ORDER = tuple(int(f"{cell:05b}"[::-1], 2) for cell in range(32))
 
 # The record is read a second time in the opposite order, so that every cell is read after
 # two different cells and the read memory comes from the difference of its two reads.
 READ_ORDERS = (READ_ORDER, READ_ORDER[::-1])
-
 
 def pwl(points):
     text = " ".join(f"{time:.6e} {value:.6f}" for time, value in points)
@@ -52,7 +79,11 @@ def source(name, positive, points, resistance, node):
     return f"v{name} {positive} 0 pwl(\n+ {pwl(points)})\nr{name} {positive} {node} {resistance}"
 
 
-# timing run
+def two_points(value):
+    return f"0 {value} 1e-3 {value}"
+
+
+# training run
 
 def start_control(corner, supply, temperature):
     """vctrl of a 1.0 ns step in the delay table's row for this corner."""
@@ -73,233 +104,172 @@ def start_control(corner, supply, temperature):
     return value("vctrl")
 
 
+def launches(count):
+    return CLOCK.first_edge + CLOCK.period * np.arange(count)
+
+
+def nominal_change(launch):
+    """Between the last cell of the frame launched at launch and the first of the next."""
+    return launch + LATENCY_GUESS + CHANGE_AFTER
+
+
+def training_input(centre):
+    """Frames at three levels, each level twice, then frames of edges between random levels."""
+    frames = launches(TRAINING_FRAMES)
+    levels = [centre + level * SPAN / 2 for level in DC_LEVELS]
+    points = [(0.0, centre)]
+    for frame in range(1, len(levels)):
+        if levels[frame] != levels[frame - 1]:
+            change = nominal_change(frames[frame - 1])
+            points += [(change, levels[frame - 1]), (change + 0.2e-9, levels[frame])]
+
+    generator = np.random.default_rng(EDGE_SEED)
+    when, level = nominal_change(frames[len(levels) - 1]), levels[-1]
+    points.append((when, level))
+    for frame, ramp in enumerate(EDGE_RAMPS, start=len(levels)):
+        while when + EDGE_PERIOD <= nominal_change(frames[frame]):
+            target = level
+            while abs(target - level) < 0.05:
+                target = centre + generator.uniform(-1, 1) * SPAN / 2
+            points += [(when + ramp, target), (when + EDGE_PERIOD, target)]
+            when += EDGE_PERIOD
+            level = target
+    change = nominal_change(frames[len(levels) + len(EDGE_RAMPS) - 1])
+    points += [(change, level), (change + 0.2e-9, centre), (2e-6, centre)]
+    return np.array(points)
+
+
+def training_deck(folder, paths, centre, vctrl):
+    points = training_input(centre)
+    frames = launches(TRAINING_FRAMES)
+    control = two_points(f"{vctrl:.6f}")
+    holds = [simulate.hold_node(paths["netlist"], cell) for cell in range(32)]
+    vectors = "clk " + " ".join(f"s{cell}" for cell in range(32)) + " " + " ".join(holds)
+    stop = frames[-1] - CLOCK.first_edge + CLOCK_START + STOP_PHASE
+    stop_words = f"0 0 {stop:.6e} 0 {stop + 0.2e-9:.6e} {{vdd}} {stop + 8.2e-9:.6e} {{vdd}} {stop + 8.4e-9:.6e} 0"
+    read = stop + READ_LEAD
+    vectors = "vout " + vectors
+    values = dict(paths, input=pwl(points), control=control, stop=stop_words,
+                  selects=select_sources([read], [CALIBRATION_CELLS]), saves=vectors,
+                  after=f"wrdata model_training.txt {vectors}",
+                  end=f"{read + len(CALIBRATION_CELLS) * SLOT + 1e-9:.6e}")
+    deck = simulate.render("model_circuit.sp", folder, values, "model_training.sp")
+    return deck, points, holds, read
+
+
+def strobe_falls(data, count, supply):
+    """Clock rises and the fall of every strobe in each of the first count frames."""
+    half = supply / 2
+    time = data["time"]
+    clocks = fit.crossings(time, data["clk"], half, True)
+    if len(clocks) < count:
+        raise FitError(f"clk: {count} rising edges expected, {len(clocks)} found")
+    clocks = clocks[:count]
+    cells = [name for name in data if re.fullmatch(r"s\d+", name)]
+    falls = np.empty((count, len(cells)))
+    for column, name in enumerate(cells):
+        cell = int(name[1:])
+        found = fit.crossings(time, data[name], half, False)
+        for frame, edge in enumerate(clocks):
+            inside = found[(found > edge + (3 + cell) * 1e-9) & (found < edge + (10 + cell) * 1e-9)]
+            if len(inside) != 1:
+                raise FitError(f"{name}: {len(inside)} falls in frame {frame}, one expected")
+            falls[frame, column] = inside[0]
+    return clocks, falls
+
+
 def timing_deck(folder, paths, vctrl):
-    edges = []
-    for launch in (TIMING_FIRST, TIMING_FIRST + CLOCK.period):
-        edges += [(launch, 0.0), (launch + CLOCK_EDGE, "{vdd}"), (launch + CLOCK.high, "{vdd}"),
-                  (launch + CLOCK.high + CLOCK_EDGE, 0.0)]
-    clock = " ".join(f"{time:.6e} {value}" for time, value in [(0.0, 0.0)] + edges)
-    values = dict(paths, vctrl=f"{vctrl:.6f}", second=f"{vctrl + SPREAD:.6f}", clock=clock,
-                  end=f"{TIMING_FIRST + CLOCK.period + 42e-9:.6e}", second_end=f"{TIMING_FIRST + 20e-9:.6e}")
+    values = dict(paths, vctrl=f"{vctrl:.6f}", second=f"{vctrl + SPREAD:.6f}",
+                  end=f"{launches(TIMING_FRAMES)[-1] + LATENCY_GUESS + TIMING_CELL * 1e-9 + 2e-9:.6e}")
     return simulate.render("model_timing.sp", folder, values)
 
 
-def pulse_shape(time, values, rise, fall, supply, origin, reach=0.6e-9):
-    window = (time > rise - reach) & (time < rise + reach)
-    up = edge_shape(time[window], values[window], rise - reach, rise + reach, supply)
-    window = (time > fall - reach) & (time < fall + reach)
-    down = edge_shape(time[window], values[window], fall - reach, fall + reach, supply)
-    points = [(up[0][0] - 0.1e-9, 0.0)] + up + [(up[-1][0] + 0.1e-9, supply)] + down + [(down[-1][0] + 0.1e-9, 0.0)]
-    return [(when - origin, level) for when, level in points]
+def timing_fit(data, first, second, vctrl, supply):
+    """Timing law from the training frames, and its slope from the timing run's last frames.
 
-
-def timing_fit(folder, vctrl):
-    names = (["time", "clk"] + [f"s{cell}" for cell in range(32)] + [f"g{group}" for group in range(4)]
-             + [f"gb{group}" for group in range(4)])
-    edges = fit.read_columns(folder / "model_edges.txt", names)
-    second = fit.read_columns(folder / "model_second.txt", ["time", "clk", "s0", "s8"])
-    half = float(simulate.environment()["vdd"]) / 2
-    time = edges["time"]
-
-    def both(name, rising):
-        found = fit.crossings(time, edges[name], half, rising)
-        if len(found) < 2:
-            raise FitError(f"{name}: two waves need two {'rises' if rising else 'falls'}")
-        return found[-2], found[-1]
-
-    clocks = both("clk", True)
-    falls = np.array([both(f"s{cell}", False) for cell in range(32)])
-    rises = np.array([both(f"s{cell}", True) for cell in range(32)])
-    offsets, pitch = fit.tap_offsets(falls[:, 1])
-    _, first_pitch = fit.tap_offsets(falls[:, 0])
-    latency = falls[0, 1] - clocks[1]
-    first_latency = falls[0, 0] - clocks[0]
-
-    # The second control point runs the first wave as far as cell 8, so it takes the
-    # second wave's difference from the first at the start point.
-    second_clock = fit.crossing(second["time"], second["clk"], half, True, name="clk")
-    second_first = fit.crossing(second["time"], second["s0"], half, False, name="s0")
-    second_last = fit.crossing(second["time"], second["s8"], half, False, name="s8")
-    second_pitch = (second_last - second_first) / (falls[8, 0] - falls[0, 0]) * pitch
-    second_latency = second_first - second_clock + latency - first_latency
-
-    reference, reference_step, slope = fit.step_law([(vctrl, pitch), (vctrl + SPREAD, second_pitch)])
-    fixed, per_step = fit.latency_law([(pitch, latency), (second_pitch, second_latency)])
-
-    supply = 2 * half
-    shapes = {}
-    for cell in range(32):
-        name = f"s{cell}"
-        shapes[name] = pulse_shape(time, edges[name], rises[cell, 1], falls[cell, 1], supply, clocks[1])
-    for group in range(4):
-        name = f"g{group}"
-        rise = fit.crossings(time, edges[name], half, True)
-        fall = fit.crossings(time, edges[name], half, False)
-        if len(rise) == 0 or len(fall) == 0 or fall[-1] < rise[-1]:
-            raise FitError(f"{name}: no rise and fall in the second wave")
-        shapes[name] = pulse_shape(time, edges[name], rise[-1], fall[-1], supply, clocks[1])
-
-        # a segment park enable falls as its group joins, so its shape is taken upside down
-        name = f"gb{group}"
-        fall = fit.crossings(time, edges[name], half, False)
-        rise = fit.crossings(time, edges[name], half, True)
-        if len(rise) == 0 or len(fall) == 0 or rise[-1] < fall[-1]:
-            raise FitError(f"{name}: no fall and rise in the second wave")
-        shape = pulse_shape(time, supply - edges[name], fall[-1], rise[-1], supply, clocks[1])
-        shapes[name] = [(when, supply - level) for when, level in shape]
-
-    return {
-        "vctrl_ref": (reference, "V", "vctrl of the timing run, the delay table's point for a 1.0 ns step"),
-        "step_ref": (reference_step, "s", "mean sampling step at vctrl_ref"),
-        "step_slope": (slope, "1/(s V)", "change of 1/step per volt of vctrl"),
-        "latency_fixed": (fixed, "s", "clock edge to the fall of s0, fixed part"),
-        "latency_steps": (per_step, "1", "clock edge to the fall of s0, in steps of the line"),
-        "tap_offset": (list(offsets), "s", "fall of each strobe against a straight line from s0 to s31"),
-        "first_wave_step": (first_pitch, "s", "mean step of a wave launched from idle, for reference"),
-    }, shapes
-
-
-def edge_shape(time, values, low, high, supply):
-    """An edge as the times at which it crosses a few fractions of the supply.
-
-    Every point of a source is a breakpoint of the simulator, so a replayed edge keeps
-    seven points, which hold its timing and slope through the switch threshold.
+    data holds the training run, first and second the timing run at vctrl and at vctrl + SPREAD.
     """
-    rising = values[-1] > values[0]
-    points = []
-    for fraction in EDGE_FRACTIONS:
-        level = fraction * supply
-        points.append((fit.crossing(time, values, level, rising, after=low - 1e-12), level))
-    points.sort()
-    if points[-1][0] > high:
-        raise FitError("an edge leaves its window")
-    return points
+    clocks, falls = strobe_falls(data, TRAINING_FRAMES, supply)
+
+    # Frame 0 follows the reset, so the settling is fitted from frame 1 on.
+    frames = np.arange(1, TRAINING_FRAMES)
+    offsets, pitches = zip(*(fit.tap_offsets(falls[frame]) for frame in frames))
+    offsets, pitches = np.mean(offsets, axis=0), np.array(pitches)
+    latencies = falls[frames, 0] - clocks[frames]
+    ages = launches(TRAINING_FRAMES)[frames] - CLOCK.first_edge
+    (running, share, settle_tau), _ = fit.least_squares(
+        lambda values: (values[0] * (1 - values[1] * np.exp(-ages / values[2])) - pitches) * 1e12,
+        (1e-9, 0.01, 100e-9), (1e-9, 0.01, 100e-9))
+    if not 10e-9 < settle_tau < 2e-6:
+        raise FitError(f"the step settles with {settle_tau:.4g} s, outside 10 ns to 2 us")
+    left = np.exp(-ages / settle_tau)
+    (latency_running, latency_settle), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(left), -left]),
+                                                           latencies, rcond=None)
+
+    # slope of the step law and the latency per step from the same frame at both points
+    # The step at the last frame is scaled to a long-running one by the settling just fitted.
+    last = TIMING_FRAMES - 1
+    scale = 1 - share * np.exp(-(launches(TIMING_FRAMES)[last] - CLOCK.first_edge) / settle_tau)
+    ends = []
+    for run in (first, second):
+        run_clocks, run_falls = strobe_falls(run, TIMING_FRAMES, supply)
+        ends.append(((run_falls[last, 1] - run_falls[last, 0]) / TIMING_CELL / scale,
+                     run_falls[last, 0] - run_clocks[last]))
+    ratio = ends[1][0] / ends[0][0]
+    reference, reference_step, slope = fit.step_law([(vctrl, running), (vctrl + SPREAD, running * ratio)])
+    per_step = (ends[1][1] - ends[0][1]) / (ends[1][0] - ends[0][0])
+    residual = pitches - running * (1 - share * left)
+    found = {
+        "vctrl_ref": (reference, "V", "vctrl of the training run, the delay table's point for a 1.0 ns step"),
+        "step_ref": (reference_step, "s", "step at vctrl_ref once the line has written for a long time"),
+        "step_slope": (slope, "1/(s V)", "change of 1/step per volt of vctrl"),
+        "step_settle": (share, "1", "shortfall of the step when writing starts, as a fraction of step_ref"),
+        "settle_tau": (settle_tau, "s", "time constant of the step's settling after writing starts"),
+        "latency_fixed": (latency_running - per_step * reference_step, "s", "clock edge to the fall of s0, fixed part"),
+        "latency_steps": (per_step, "1", "clock edge to the fall of s0, in steps of the line"),
+        "latency_settle": (latency_settle, "s", "shortfall of the latency when writing starts"),
+        "tap_offset": (list(offsets), "s", "fall of each strobe against a straight line from s0 to s31"),
+    }
+    return found, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def strobe_sources(shapes, launches):
-    lines = []
-    for name, shape in shapes.items():
-        points = [(0.0, shape[0][1])]
-        for launch in launches:
-            points += [(launch + when, value) for when, value in shape]
-            points.append((launch + shape[-1][0] + 1e-12, shape[-1][1]))
-        lines.append(source(name, f"{name}src", points, 50, name))
-    return "\n".join(lines)
+# write side
 
-
-def select_sources(record_starts, order=tuple(range(32)), orders=None):
-    orders = orders or [order] * len(record_starts)
-    lines = []
-    for cell in range(32):
-        points = [(0.0, 0.0)]
-        for start, sequence in zip(record_starts, orders):
-            begin = start + sequence.index(cell) * SLOT
-            points += [(begin, 0.0), (begin + 0.3e-9, "vdd"), (begin + 14.4e-9, "vdd"), (begin + 14.7e-9, 0.0)]
-        lines.append(select_source(cell, points))
-    return "\n".join(lines)
-
-
-def select_source(cell, points):
-    words = []
-    for time, value in points:
-        words.append(f"{time:.6e} {'{vdd}' if value == 'vdd' else f'{value:.6f}'}")
-    return f"vrsel{cell} rselsrc{cell} 0 pwl({' '.join(words)})\nrrsel{cell} rselsrc{cell} rsel{cell} 100"
-
-
-# inputs
-
-def frame_end(launch, p):
-    """Just after the last cell of the frame launched at launch has sampled."""
-    return model.sampling_instants(launch, p.vctrl_ref, p)[-1] + 0.15e-9
-
-
-def array_input(centre, p):
-    """Input of the array run and the frames whose held levels it judges."""
-    high, low = centre + SPAN / 2, centre - SPAN / 2
-    launches = [CLOCK.first_edge + CLOCK.period * (1 + index) for index in range(6)]
-    warm = CLOCK.first_edge
-    levels = [centre, high, high, low, low]
-    points = [(0.0, centre)]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            change = frame_end(launches[index - 1], p)
-            points += [(change, levels[index - 1]), (change + 0.2e-9, levels[index])]
-
-    # triangle of 1 ns edges with flats of 0.3 ns, so that the cells sample every phase
-    when = frame_end(launches[-2], p)
-    points += [(when, low), (when + 0.2e-9, centre)]
-    when += 0.2e-9
-    corners = [(0.5e-9, centre + 0.1), (0.3e-9, centre + 0.1), (1e-9, centre - 0.1), (0.3e-9, centre - 0.1)]
-    end = frame_end(launches[-1], p) + 1e-9
-    index = 0
-    while when < end:
-        duration, level = corners[index % 4]
-        when += duration
-        points.append((when, level))
-        index += 1
-        if index == 1:
-            corners[0] = (1e-9, centre + 0.1)
-    points += [(when + 1e-9, centre), (2e-6, centre)]
-    return np.array(points), [warm] + launches, levels
-
-
-def pulse_input(centre, p):
-    """Pulse of 200 mV for 10 ns with 1 ns edges, after a frame near the top of the span."""
-    base, top, before = centre - PULSE_HEIGHT / 2, centre + PULSE_HEIGHT / 2, centre + SPAN / 2
-    previous = CLOCK.first_edge + CLOCK.period * 21
-    judged = previous + CLOCK.period
-    fall = model.sampling_instants(previous, p.vctrl_ref, p)[27] + 0.3e-9
-    rise = model.sampling_instants(judged, p.vctrl_ref, p)[0] + PULSE_RISE
-    points = [(0.0, centre), (670e-9, centre), (670.2e-9, before), (fall, before), (fall + 1e-9, base),
-              (rise, base), (rise + 1e-9, top), (rise + 11e-9, top), (rise + 12e-9, base), (2e-6, base)]
-    return np.array(points), judged
-
-
-# array run
-
-def array_deck(folder, paths, centre, shapes, p):
-    points, written, levels = array_input(centre, p)
-    launches = written[1:]
-    judged = launches[-1]
-    stop = judged - CLOCK.first_edge + CLOCK_START + STOP_PHASE
-    held = judged + CLOCK.period + 3 * CLOCK.period + HELD_DELAY
-    read = stop + READ_LEAD
-    held_words = f"0 0 {held:.6e} 0 {held + 0.1e-9:.6e} {{vdd}}"
-    holds = [simulate.hold_node(paths["netlist"], cell) for cell in range(32)]
-    values = dict(paths, input=pwl(points), held=held_words, strobes=strobe_sources(shapes, written),
-                  selects=select_sources([read, read + 32 * SLOT], orders=READ_ORDERS), holds=" ".join(holds),
-                  end=f"{read + 64 * SLOT + 1e-9:.6e}")
-    deck = simulate.render("model_array.sp", folder, values)
-    plan = {"points": points, "launches": launches, "levels": levels, "stop": stop, "read": read,
-            "holds": holds, "held": held}
-    return deck, plan
-
-
-def array_fit(folder, plan, centre, p):
-    columns = ["time", "vout"] + plan["holds"]
-    data = fit.read_columns(folder / "model_array.txt", columns)
+def write_fit(data, points, holds, centre, p):
     time = data["time"]
-    holds = np.array([data[name] for name in plan["holds"]])
+    held_nodes = np.array([data[name] for name in holds])
+    frames = launches(TRAINING_FRAMES)
 
-    def probe(launch, delay=PROBE):
+    def probe(launch, delay=PROBE, late=0.0):
         instants = model.sampling_instants(launch, p.vctrl_ref, p)
-        return np.array([fit.sample(time, holds[cell], instants[cell] + delay) for cell in range(32)])
+        return np.array([fit.sample(time, held_nodes[cell], instants[cell] + delay) for cell in range(32)]) + late
 
-    launches, levels = plan["launches"], plan["levels"]
-    held = np.array([probe(launch) for launch in launches])
+    # The stop freezes the last frame, whose cells are then held as a record is. The other
+    # frames are probed while the next frame runs, so each cell's difference between the
+    # frozen frame and frame 1, both at the centre after a frame at the centre, is added
+    # to every probe.
+    frozen = model.sampling_instants(frames[-1], p.vctrl_ref, p)
+    final = np.array([fit.sample(time, held_nodes[cell], frozen[-1] + FROZEN_AFTER) for cell in range(32)])
+    late = final - probe(frames[1])
 
     # write transfer, slow settling and write memory from the frames at fixed levels
     # Cells 0 and 1 sample within 2 ns of a level change at a frame boundary, so they
-    # are left out of the frames that follow one.
-    clean, changed = [0, 2, 4], [1, 3]
-    fixed = clean + changed
+    # are left out of the frames that follow one. Frame 0 follows the operating point.
+    dc = np.arange(1, len(DC_LEVELS))
+    levels = np.array(DC_LEVELS)[dc]
+    clean = [index for index in range(len(dc)) if index == 0 or levels[index] == levels[index - 1]]
+    changed = [index for index in range(len(dc)) if index not in clean]
+    order = clean + changed
+    fixed = dc[order]
+    held = np.array([probe(frames[frame], late=late) for frame in fixed])
     before_join = -model.TRACKING_TAPS * p.step_ref - 0.1e-9
-    instants = np.array([model.sampling_instants(launches[index], p.vctrl_ref, p) for index in fixed])
-    priors = np.array([probe(launches[index], before_join) for index in fixed])
-    observed = held[fixed]
+    instants = np.array([model.sampling_instants(frames[frame], p.vctrl_ref, p) for frame in fixed])
+    priors = np.array([probe(frames[frame], before_join, late) for frame in fixed])
+    observed = held.copy()
     mask = np.ones_like(observed, dtype=bool)
     mask[len(clean):, :2] = False
-    source_time, source_level = plan["points"][:, 0], plan["points"][:, 1]
+    mask[:, NEXT_JOIN_CELL] = False
+    source_time, source_level = points[:, 0], points[:, 1]
     inputs = np.interp(instants, source_time, source_level)
     kicks = np.zeros_like(observed)
     for cell in range(30):
@@ -308,11 +278,16 @@ def array_fit(folder, plan, centre, p):
 
     effective = inputs.copy()
     for _ in range(3):
-        offset, gain, curvature, cell_offsets = fit.transfer(effective[:len(clean)],
+        offset, gain, curvature, cell_offsets, cell_gains = fit.transfer(effective[:len(clean)],
                                                              observed[:len(clean)], centre)
+        shared = effective[0, NEXT_JOIN_CELL] - centre
+        cell_gains[NEXT_JOIN_CELL] = 0.0
+        cell_offsets[NEXT_JOIN_CELL] = (observed[0, NEXT_JOIN_CELL] - offset - gain * shared
+                                        - curvature * shared ** 2)
         trial = extend(p, {"centre": (centre, "V", ""), "write_offset": (offset, "V", ""),
                            "write_gain": (gain, "1", ""), "write_curvature": (curvature, "1/V", ""),
-                           "write_cell_offset": (list(cell_offsets), "V", "")})
+                           "write_cell_offset": (list(cell_offsets), "V", ""),
+                           "write_cell_gain": (list(cell_gains), "1", "")})
         errors = observed - model.write_transfer(inputs, trial)
         slopes = gain + 2 * curvature * (inputs - centre)
         best = None
@@ -324,13 +299,14 @@ def array_fit(folder, plan, centre, p):
                 best = (cost, slow_tau, fraction, coefficient, parts)
         _, slow_tau, fraction, coefficient, parts = best
         effective = inputs - fraction * parts
-        observed = held[fixed] - coefficient * kicks
+        observed = held - coefficient * kicks
     found = {
         "centre": (centre, "V", "input level that puts the buffer output at 0.26 V"),
         "write_offset": (offset, "V", "held level at the centre input"),
         "write_gain": (gain, "1", "held level per volt of input, at DC"),
         "write_curvature": (curvature, "1/V", "second-order term of the held level"),
         "write_cell_offset": (list(cell_offsets), "V", "offset of each cell's held level"),
+        "write_cell_gain": (list(cell_gains), "1", "difference of each cell's gain from write_gain"),
         "slow_fraction": (fraction, "1", "shortfall of the buffer's gain above a few MHz against DC"),
         "slow_tau": (slow_tau, "s", "time constant of the recovery of that shortfall"),
         "write_memory": (coefficient, "1", "change of a held level per volt between the old and new "
@@ -338,62 +314,37 @@ def array_fit(folder, plan, centre, p):
     }
     p = extend(p, found)
 
-    # tracking time constant and aperture from the triangle frame
-    judged = launches[-1]
-    instants = model.sampling_instants(judged, p.vctrl_ref, p)
+    # tracking law from the frames of edges
+    edges = np.arange(len(DC_LEVELS), len(DC_LEVELS) + len(EDGE_RAMPS))
+    instants = np.array([model.sampling_instants(frames[frame], p.vctrl_ref, p) for frame in edges])
     joins = model.joining_instants(instants, p.vctrl_ref, p)
-    prior = probe(judged, before_join)
+    prior = np.array([probe(frames[frame], before_join, late) for frame in edges])
+    target = np.array([probe(frames[frame], late=late) for frame in edges])
     merged_time, merged_level = model.merged(source_time, source_level, p)
+    start = centre + (prior - p.write_offset) / p.write_gain
 
-    def residual(tau, aperture):
-        trial = extend(p, {"tau": (tau, "s", ""), "aperture": (aperture, "s", "")})
-        level = model.tracked(merged_time, merged_level, instants, joins, centre, trial)
+    def residuals(values):
+        tau, tau_level, aperture, aperture_level = values
+        trial = extend(p, {"tau": (tau, "s", ""), "tau_level": (tau_level, "1/V", ""),
+                           "aperture": (aperture, "s", ""), "aperture_level": (aperture_level, "s/V", "")})
+        level = model.tracked(merged_time, merged_level, instants, joins, start, trial)
         predicted = model.write_memory(model.write_transfer(level, trial), prior, trial)
-        return float(np.sum((predicted - held[-1]) ** 2))
+        return np.delete(predicted - target, NEXT_JOIN_CELL, axis=-1).ravel()
 
-    tau, aperture, cost = fit.tracking(residual, (20e-12, 1e-9), (-400e-12, 400e-12))
-    found["tau"] = (tau, "s", "time constant of the cell branch from the 50 ohm source")
-    found["aperture"] = (aperture, "s", "lag of the effective sampling instant behind the strobe fall")
-    p = extend(p, found)
-    tracking_rms = float(np.sqrt(cost / 32))
-
-    # droop of the judged frame before held rises
-    # Once col is live, every follower couples its hold node to col, so the loss is
-    # taken while col still sits at vss.
-    quiet = plan["held"] - 1e-9
-    before_held = np.array([fit.sample(time, holds[cell], quiet) for cell in range(32)])
-    hold_centre = float(model.write_transfer(centre, p).mean())
-    rate, level = fit.droop_law(held[-1], before_held, quiet - (instants + PROBE), hold_centre)
-    found["hold_centre"] = (hold_centre, "V", "mean held level at the centre input")
-    found["droop_rate"] = (rate, "V/s", "loss of a held level per second at hold_centre")
-    found["droop_level"] = (level, "1/s", "change of droop_rate per volt of held level")
-    p = extend(p, found)
-
-    # read transfer and read memory from the two readouts of the triangle frame
-    reads, kept, previous = [], [], []
-    for number, order in enumerate(READ_ORDERS):
-        slots = np.array([order.index(cell) for cell in range(32)])
-        read_times = plan["read"] + SLOT * (32 * number + slots) + READ_SAMPLE
-        reads.append(fit.sample(time, data["vout"], read_times))
-        kept.append(model.droop(held[-1], read_times - instants, p))
-    reads, kept = np.array(reads), np.array(kept)
-    for number, order in enumerate(READ_ORDERS):
-        before = [reads[number][order[slot - 1]] for slot in range(1, 32)]
-        first = reads[number - 1][READ_ORDERS[number - 1][-1]] if number else reads.mean()
-        previous.append(np.array([([first] + before)[order.index(cell)] for cell in range(32)]))
-    previous = np.array(previous)
-
-    # The first read of the record has no read before it, so it is taken against the read
-    # offset, as the clamp holds col near it.
-    for _ in range(2):
-        offset, gain, curvature, memory = fit.readout_twice(kept, reads, previous, hold_centre)
-        previous[0][READ_ORDER[0]] = offset
+    (tau, tau_level, aperture, aperture_level), cost = fit.least_squares(
+        residuals, (200e-12, 0.0, -70e-12, 0.0), (100e-12, 1.0, 100e-12, 100e-12))
+    if not 20e-12 < tau < 1e-9 or not -400e-12 < aperture < 400e-12:
+        raise FitError(f"the tracking fit ends outside its range: tau {tau:.4g} s, aperture {aperture:.4g} s")
     found.update({
-        "read_offset": (offset, "V", "read level of a cell held at hold_centre"),
-        "read_gain": (gain, "1", "read level per volt of held level"),
-        "read_curvature": (curvature, "1/V", "second-order term of the read level"),
-        "read_memory": (memory, "1", "change of a read per volt of the read before it"),
+        "tau": (tau, "s", "time constant of the cell branch from the 50 ohm source, at the centre"),
+        "tau_level": (tau_level, "1/V", "change of tau per volt of tracked level, as a fraction of tau"),
+        "aperture": (aperture, "s", "lag of the effective sampling instant behind the strobe fall, at the centre"),
+        "aperture_level": (aperture_level, "s/V", "change of the aperture per volt of input at the strobe fall"),
     })
+    tracking_rms = float(np.sqrt(cost / (target.size - len(edges))))
+
+    hold_centre = float(model.write_transfer(centre, extend(p, found)).mean())
+    found["hold_centre"] = (hold_centre, "V", "mean held level at the centre input")
     return found, tracking_rms
 
 
@@ -404,54 +355,173 @@ def extend(p, found):
     return model.Parameters(values, p.corner, p.source)
 
 
-# whole circuit
+# read run
 
-def pulse_deck(folder, paths, centre, vctrl, p):
-    points, judged = pulse_input(centre, p)
-    judged_stop = judged - CLOCK.first_edge + CLOCK_START + STOP_PHASE
-    reads = [WARMUP_READS, judged_stop + READ_LEAD]
-    holds = [simulate.hold_node(paths["netlist"], cell) for cell in range(32)]
-    values = dict(paths, input=pwl(points), holds=" ".join(holds), vctrl=f"{vctrl:.6f}", warmup_stop=f"{WARMUP_STOP:.6e}",
-                  stop=f"{judged_stop:.6e}", rearm=f"{REARM:.6e}", selects=select_sources(reads),
-                  measures=pulse_measures(judged - CLOCK.first_edge + CLOCK_START, reads,
-                                          holds,
-                                          model.sampling_instants(judged, vctrl, p)),
-                  end=f"{reads[-1] + 32 * SLOT + 1e-9:.6e}")
-    deck = simulate.render("model_pulse.sp", folder, values)
-    return deck, points, judged_stop
-
-
-def pulse_measures(launch, reads, holds, instants):
-    lines = ['echo "cell held" > model_pulse_held.txt']
+def select_sources(record_starts, orders):
+    lines = []
     for cell in range(32):
-        lines.append(f"meas tran held find v({holds[cell]}) at={instants[cell] + PROBE:.6e}")
-        lines.append(f'echo "{cell} $&held" >> model_pulse_held.txt')
-    lines.append('echo "record cell strobe read" > model_pulse_reads.txt')
-    for record, start in enumerate(reads):
-        for cell in range(32):
-            if record:
-                lines.append(f"meas tran strobe when v(s{cell})=$&half fall=1 from={instants[cell] - 0.5e-9:.6e}")
-            else:
-                lines.append("let strobe = 0")
-            lines.append(f"meas tran level find v(vout) at={start + cell * SLOT + READ_SAMPLE:.6e}")
-            lines.append(f'echo "{record} {cell} $&strobe $&level" >> model_pulse_reads.txt')
+        points = [(0.0, 0.0)]
+        for start, sequence in zip(record_starts, orders):
+            if cell not in sequence:
+                continue
+            begin = start + sequence.index(cell) * SLOT
+            points += [(begin, 0.0), (begin + 0.3e-9, "vdd"), (begin + 14.4e-9, "vdd"), (begin + 14.7e-9, 0.0)]
+        points.append((points[-1][0] + 1e-6, 0.0))
+        words = [f"{time:.6e} {'{vdd}' if value == 'vdd' else f'{value:.6f}'}" for time, value in points]
+        lines.append(f"vrsel{cell} rselsrc{cell} 0 pwl({' '.join(words)})\nrrsel{cell} rselsrc{cell} rsel{cell} 100")
     return "\n".join(lines)
 
 
-def pulse_reads(folder):
-    table = fit.read_columns(folder / "model_pulse_reads.txt", ["record", "cell", "strobe", "read"])
-    reads = {}
-    for record, cell, strobe, level in zip(table["record"], table["cell"], table["strobe"], table["read"]):
-        reads.setdefault(int(record), {})[int(cell)] = (strobe, level)
-    for record in (0, 1):
-        if sorted(reads.get(record, {})) != list(range(32)):
-            raise FitError(f"model_pulse_reads.txt: record {record} must hold cells 0 to 31 once each")
-    judged = reads[1]
-    return np.array([judged[cell][0] for cell in range(32)]), np.array([judged[cell][1] for cell in range(32)])
+def read_instants():
+    return READ_WRITE_START + READ_WRITE_PITCH * (np.arange(model.CELLS) + 1)
+
+
+def read_deck(folder, paths, p):
+    """Held levels across the span, rising with the cell, so that bit-reversed reads jump."""
+    holds = [simulate.hold_node(paths["netlist"], cell) for cell in range(32)]
+    instants = read_instants()
+    levels = p.centre + SPAN * (np.arange(model.CELLS) / (model.CELLS - 1) - 0.5)
+    points = [(0.0, p.centre)]
+    for cell, level in enumerate(levels):
+        change = instants[cell] - READ_WRITE_PITCH + 0.1e-9
+        points += [(change, points[-1][1]), (change + 0.1e-9, level)]
+    end = instants[-1] + 1e-9
+    points += [(end, levels[-1]), (end + 0.2e-9, p.centre), (2e-6, p.centre)]
+
+    edge = 35e-12
+    lines = []
+    for cell, instant in enumerate(instants):
+        shape = [(0.0, 0.0), (instant - READ_WRITE_PITCH - edge, 0.0), (instant - READ_WRITE_PITCH + edge, "vdd"),
+                 (instant - edge, "vdd"), (instant + edge, 0.0)]
+        lines.append(pwl_source(f"s{cell}", shape))
+    for group in range(4):
+        lines.append(pwl_source(f"g{group}", [(0.0, 0.0), (5e-9, 0.0), (5.1e-9, "vdd"), (end, "vdd"), (end + 0.1e-9, 0.0)]))
+        lines.append(pwl_source(f"gb{group}", [(0.0, "vdd"), (5e-9, "vdd"), (5.1e-9, 0.0), (end, 0.0), (end + 0.1e-9, "vdd")]))
+    values = dict(paths, input=pwl(points),
+                  held=f"0 0 {READ_HELD:.6e} 0 {READ_HELD + 0.1e-9:.6e} {{vdd}}", strobes="\n".join(lines),
+                  selects=select_sources([READ_START, READ_START + 32 * SLOT], READ_ORDERS),
+                  holds=" ".join(holds), end=f"{READ_START + 64 * SLOT + 1e-9:.6e}")
+    return simulate.render("model_read.sp", folder, values), holds
+
+
+def pwl_source(name, points):
+    words = [f"{time:.6e} {'{vdd}' if value == 'vdd' else f'{value:.6f}'}" for time, value in points]
+    return f"v{name} {name}src 0 pwl({' '.join(words)})\nr{name} {name}src {name} 50"
+
+
+def calibration_reads(data, holds, read, p):
+    """Held levels, hold times and reads of the training run's reads of its frozen frame."""
+    time = data["time"]
+    frozen = model.sampling_instants(launches(TRAINING_FRAMES)[-1], p.vctrl_ref, p)
+    cells = list(CALIBRATION_CELLS)
+    held = np.array([fit.sample(time, data[holds[cell]], frozen[-1] + FROZEN_AFTER) for cell in cells])
+    read_times = read + SLOT * np.arange(len(cells)) + READ_SAMPLE
+    return held, read_times - frozen[cells], fit.sample(time, data["vout"], read_times)
+
+
+def read_fit(folder, holds, p, calibration):
+    data = fit.read_columns(folder / "model_read.txt", ["time", "vout"] + holds)
+    time = data["time"]
+    nodes = np.array([data[name] for name in holds])
+
+    # droop before held rises
+    # Once col is live, every follower couples its hold node to col, so the loss is
+    # taken while col still sits at vss.
+    # The hold nodes settle for some tens of ns after the staircase's last edges, so the
+    # droop is taken from READ_SETTLE on, and each read is referred to its cell's level
+    # just before held rises.
+    settled = read_instants()[-1] + READ_SETTLE
+    quiet = READ_HELD - 1e-9
+    early = np.array([fit.sample(time, node, settled) for node in nodes])
+    start = np.array([fit.sample(time, node, quiet) for node in nodes])
+    rate, level = fit.droop_law(early, start, np.full(model.CELLS, quiet - settled), p.hold_centre)
+    written = np.full(model.CELLS, quiet)
+    found = {
+        "droop_rate": (rate, "V/s", "loss of a held level per second at hold_centre"),
+        "droop_level": (level, "1/s", "change of droop_rate per volt of held level"),
+    }
+    p = extend(p, found)
+
+    # read transfer and read memory from the two readouts
+    reads, kept, previous = [], [], []
+    for number, order in enumerate(READ_ORDERS):
+        slots = np.array([order.index(cell) for cell in range(32)])
+        read_times = READ_START + SLOT * (32 * number + slots) + READ_SAMPLE
+        reads.append(fit.sample(time, data["vout"], read_times))
+        kept.append(model.droop(start, read_times - written, p))
+    reads, kept = np.array(reads), np.array(kept)
+    for number, order in enumerate(READ_ORDERS):
+        before = [reads[number][order[slot - 1]] for slot in range(1, 32)]
+        first = reads[number - 1][READ_ORDERS[number - 1][-1]] if number else reads.mean()
+        previous.append(np.array([([first] + before)[order.index(cell)] for cell in range(32)]))
+    previous = np.array(previous)
+
+    # The first read of the record has no read before it, so it is taken against the read
+    # offset, as the clamp holds col near it.
+    for _ in range(2):
+        offset, gain, curvature, memory = fit.readout_twice(kept, reads, previous, p.hold_centre)
+        previous[0][READ_ORDER[0]] = offset
+    # offset of the whole circuit's reads of the training run's frozen frame
+    trial = extend(p, {"read_offset": (offset, "V", ""), "read_gain": (gain, "1", ""),
+                       "read_curvature": (curvature, "1/V", ""), "read_memory": (memory, "1", "")})
+    held, read_times, measured = calibration
+    predicted = model.read_memory(model.read_transfer(model.droop(held, read_times, trial), trial), trial)
+    shift = float(np.mean(measured - predicted))
+    offset += shift / (1 - memory)
+    found.update({
+        "read_offset": (offset, "V", "read level of a cell held at hold_centre"),
+        "read_gain": (gain, "1", "read level per volt of held level"),
+        "read_curvature": (curvature, "1/V", "second-order term of the read level"),
+        "read_memory": (memory, "1", "change of a read per volt of the read before it"),
+    })
+    return found, shift
+
+
+# pulse run
+
+def pulse_input(centre, p):
+    """Pulse of 200 mV for 10 ns with 1 ns edges, after a frame near the top of the span."""
+    base, top, before = centre - PULSE_HEIGHT / 2, centre + PULSE_HEIGHT / 2, centre + SPAN / 2
+    judged = launches(PULSE_FRAME + 1)[-1]
+    previous = judged - CLOCK.period
+    fall = model.sampling_instants(previous, p.vctrl_ref, p)[27] + 0.3e-9
+    rise = model.sampling_instants(judged, p.vctrl_ref, p)[0] + PULSE_RISE
+    points = [(0.0, centre), (previous - 6.1e-9, centre), (previous - 5.9e-9, before), (fall, before),
+              (fall + 1e-9, base), (rise, base), (rise + 1e-9, top), (rise + 11e-9, top), (rise + 12e-9, base),
+              (2e-6, base)]
+    return np.array(points), judged
+
+
+def pulse_deck(folder, paths, centre, vctrl, p):
+    points, judged = pulse_input(centre, p)
+    stop = judged - CLOCK.first_edge + CLOCK_START + STOP_PHASE
+    read = stop + READ_LEAD
+    holds = [simulate.hold_node(paths["netlist"], cell) for cell in range(32)]
+    vectors = "vout " + " ".join(f"s{cell}" for cell in range(32)) + " " + " ".join(holds)
+    stop_words = f"0 0 {stop:.6e} 0 {stop + 0.2e-9:.6e} {{vdd}} {stop + 8.2e-9:.6e} {{vdd}} {stop + 8.4e-9:.6e} 0"
+    values = dict(paths, input=pwl(points), control=two_points(f"{vctrl:.6f}"), stop=stop_words,
+                  selects=select_sources([read], [tuple(range(32))]), saves=vectors,
+                  after=f"wrdata model_pulse.txt {vectors}", end=f"{read + 32 * SLOT + 1e-9:.6e}")
+    deck = simulate.render("model_circuit.sp", folder, values, "model_pulse.sp")
+    return deck, points, stop, holds, model.sampling_instants(judged, vctrl, p), read
+
+
+def pulse_reads(folder, holds, instants, read, supply):
+    """Strobe falls, held levels and reads of the judged frame from the pulse run."""
+    names = ["time", "vout"] + [f"s{cell}" for cell in range(32)] + holds
+    data = fit.read_columns(folder / "model_pulse.txt", names)
+    time = data["time"]
+    strobes = np.array([fit.crossing(time, data[f"s{cell}"], supply / 2, False, after=instants[cell] - 0.5e-9,
+                                     name=f"s{cell}") for cell in range(32)])
+    held = np.array([fit.sample(time, data[name], instants[-1] + FROZEN_AFTER) for name in holds])
+    reads = fit.sample(time, data["vout"], read + np.arange(32) * SLOT + READ_SAMPLE)
+    return strobes, held, reads
 
 
 def write_parameters(folder, corner, p, runs):
-    data = {"corner": corner, "runs": runs, "parameters": p.values}
+    data = {"generated": f"by model/bench.py, the bench model of signoff/gavel_strobe.toml, at corner {corner} "
+                         f"in {folder}",
+            "corner": corner, "runs": runs, "parameters": p.values}
     (folder / "model_parameters.json").write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -459,31 +529,44 @@ def main():
     paths_env = simulate.environment()
     folder = Path(paths_env["dir"])
     paths = {"header": paths_env["header"], "netlist": paths_env["netlist"], "benches": str(simulate.BENCHES)}
+    supply = float(paths_env["vdd"])
 
-    start = start_control(paths_env["corner"], float(paths_env["vdd"]), float(paths_env["temp"]))
-    timing = timing_deck(folder, paths, start)
+    # training run and noise run
+    start = start_control(paths_env["corner"], supply, float(paths_env["temp"]))
     noise = simulate.render("model_noise.sp", folder, dict(paths, hold=simulate.hold_node(paths["netlist"], 29)))
-    timing_log = simulate.run(timing)
     noise_log = simulate.run(noise)
-    found, shapes = timing_fit(folder, start)
-    p = extend(model.Parameters({}, paths_env["corner"]), found)
     centre = simulate.figure(noise_log, "centre_v")
     track_noise = simulate.figure(noise_log, "track_noise_v")
     read_noise = simulate.figure(noise_log, "read_noise_v")
-    vctrl = fit.control_for(1e-9, p.vctrl_ref, p.step_ref, p.step_slope)
+    training, training_points, holds, training_read = training_deck(folder, paths, centre, start)
+    training_log = simulate.run(training)
+    timing_log = simulate.run(timing_deck(folder, paths, start))
 
-    array, plan = array_deck(folder, paths, centre, shapes, p)
-    pulse, points, stop = pulse_deck(folder, paths, centre, vctrl, p)
-    array_log = simulate.run(array)
+    data = fit.read_columns(folder / "model_training.txt",
+                            ["time", "clk", "vout"] + [f"s{cell}" for cell in range(32)] + holds)
+    first, second = (fit.read_columns(folder / f"model_timing_{name}.txt", ["time", "clk", "s0", f"s{TIMING_CELL}"])
+                     for name in ("first", "second"))
+    found, timing_rms = timing_fit(data, first, second, start, supply)
+    p = extend(model.Parameters({}, paths_env["corner"]), found)
+    more, tracking_rms = write_fit(data, training_points, holds, centre, p)
+    found.update(more)
+    p = extend(p, found)
+    calibration = calibration_reads(data, holds, training_read, p)
+    del data
+
+    # read run and the judged pulse, at the training run's vctrl
+    vctrl = start
+    read, read_holds = read_deck(folder, paths, p)
+    pulse, points, stop, pulse_holds, pulse_instants, pulse_read = pulse_deck(folder, paths, centre, vctrl, p)
+    read_log = simulate.run(read)
     pulse_log = simulate.run(pulse)
-
-    more, tracking_rms = array_fit(folder, plan, centre, p)
+    more, read_shift = read_fit(folder, read_holds, p, calibration)
     found.update(more)
     found["write_noise"] = (track_noise, "V", "rms noise of a held level, from .noise while tracking")
     found["read_noise"] = (read_noise, "V", "rms noise of a read at vout, from .noise while reading")
     p = extend(p, found)
 
-    strobes, transistor = pulse_reads(folder)
+    strobes, probed, transistor = pulse_reads(folder, pulse_holds, pulse_instants, pulse_read, supply)
     predicted = model.read_back(points[:, 0], points[:, 1], vctrl, stop, p, CLOCK)
     gain = model.chain_gain(p)
     errors = (transistor - predicted) / gain
@@ -492,16 +575,14 @@ def main():
     instants = model.sampling_instants(model.frozen_launch(CLOCK, stop), vctrl, p)
 
     # held levels of the judged frame, to tell the write side from the read side
-    probed = fit.read_columns(folder / "model_pulse_held.txt", ["cell", "held"])["held"]
-    if len(probed) != 32:
-        raise FitError("model_pulse_held.txt must hold 32 cells")
-    launches = model.launch_edges(CLOCK, model.frozen_launch(CLOCK, stop) + CLOCK.period / 2)
-    _, model_held = model.written(points[:, 0], points[:, 1], vctrl, launches, p)
+    frozen = model.launch_edges(CLOCK, model.frozen_launch(CLOCK, stop) + CLOCK.period / 2)
+    _, model_held = model.written(points[:, 0], points[:, 1], vctrl, frozen, p)
     held_errors = (probed - model_held[-1]) / p.write_gain
 
     cpu = {name: simulate.cpu_seconds(text) for name, text in
-           (("timing", timing_log), ("noise", noise_log), ("array", array_log), ("pulse", pulse_log))}
-    runs = {"cpu_seconds": cpu, "vctrl": vctrl}
+           (("noise", noise_log), ("training", training_log), ("timing", timing_log), ("read", read_log),
+            ("pulse", pulse_log))}
+    runs = {"cpu_seconds": cpu, "vctrl": vctrl, "pulse_simulated_s": pulse_read + 32 * SLOT + 1e-9}
     write_parameters(folder, paths_env["corner"], p, runs)
     with open(folder / "model_pulse_result.txt", "w") as table:
         print("cell strobe model_instant input transistor model error_v held_error_v", file=table)
@@ -514,7 +595,9 @@ def main():
     print(f"step_ns = {model.step(vctrl, p) * 1e9:.6g}")
     print(f"latency_ns = {(p.latency_fixed + p.latency_steps * model.step(vctrl, p)) * 1e9:.6g}")
     print(f"aperture_ps = {p.aperture * 1e12:.6g}")
+    print(f"aperture_level_ps_per_v = {p.aperture_level * 1e12:.6g}")
     print(f"tau_ps = {p.tau * 1e12:.6g}")
+    print(f"tau_level_per_v = {p.tau_level:.6g}")
     print(f"bandwidth_mhz = {1 / (2 * np.pi * p.tau) / 1e6:.6g}")
     print(f"gain = {gain:.6g}")
     print(f"write_gain = {p.write_gain:.6g}")
@@ -523,6 +606,10 @@ def main():
     print(f"read_memory_pct = {p.read_memory * 100:.6g}")
     print(f"droop_mv_per_us = {p.droop_rate * 1e-3:.6g}")
     print(f"tracking_fit_mv_rms = {tracking_rms * 1e3:.6g}")
+    print(f"read_shift_mv = {read_shift * 1e3:.6g}")
+    print(f"step_settle_fit_ps_rms = {timing_rms * 1e12:.6g}")
+    print(f"step_settle_pct = {p.step_settle * 100:.6g}")
+    print(f"settle_tau_ns = {p.settle_tau * 1e9:.6g}")
     print(f"noise_uv_rms = {model.input_noise(p) * 1e6:.6g}")
     print(f"strobe_error_ps_rms = {np.sqrt(np.mean((instants - strobes) ** 2)) * 1e12:.6g}")
     print(f"held_err_mv_rms = {np.sqrt(np.mean(held_errors ** 2)) * 1e3:.6g}")

@@ -106,9 +106,10 @@ def tap_offsets(falls):
 # transfer
 
 def transfer(levels, held, centre):
-    """Shared gain and curvature with an offset for each cell, by least squares.
+    """Shared gain and curvature, with an offset and a gain of its own for each cell, by least squares.
 
-    levels are the inputs of each record and held is records by cells.
+    levels are the inputs of each record and held is records by cells. The cells' own gains
+    and offsets are returned as differences from the shared ones.
     """
     held = np.asarray(held, dtype=float)
     records, cells = held.shape
@@ -121,14 +122,15 @@ def transfer(levels, held, centre):
     for record in range(records):
         for cell in range(cells):
             offset = levels[record, cell] - centre
-            row = np.zeros(cells + 2)
+            row = np.zeros(2 * cells + 1)
             row[cell] = 1
-            row[cells:] = offset, offset ** 2
+            row[cells + cell] = offset
+            row[-1] = offset ** 2
             rows.append(row)
             targets.append(held[record, cell])
     solution, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
-    offsets = solution[:cells]
-    return offsets.mean(), solution[cells], solution[cells + 1], offsets - offsets.mean()
+    offsets, gains = solution[:cells], solution[cells:2 * cells]
+    return offsets.mean(), gains.mean(), solution[-1], offsets - offsets.mean(), gains - gains.mean()
 
 
 def slow_and_memory(errors, slopes, slow_parts, kicks, mask):
@@ -194,26 +196,42 @@ def readout_twice(held, reads, previous, hold_centre):
     return constant / (1 - memory), gain, curvature, memory
 
 
-def tracking(residual, tau_range, aperture_range, points=25, rounds=4):
-    """Time constant and aperture that minimise residual(tau, aperture), by shrinking grids."""
-    tau_low, tau_high = tau_range
-    aperture_low, aperture_high = aperture_range
-    best = None
+def least_squares(residuals, start, scale, rounds=40, delta=1e-2):
+    """Parameters that minimise the sum of squares of residuals(values), by Levenberg-Marquardt.
+
+    The parameters are taken in units of scale, and the Jacobian from forward differences of
+    delta in those units.
+    """
+    scale = np.asarray(scale, dtype=float)
+    unit = np.asarray(start, dtype=float) / scale
+
+    def evaluate(values):
+        found = np.asarray(residuals(values * scale), dtype=float)
+        if not np.all(np.isfinite(found)):
+            raise FitError("a residual that is not finite")
+        return found
+
+    current = evaluate(unit)
+    cost = float(current @ current)
+    damping = 1e-3
     for _ in range(rounds):
-        taus = np.linspace(tau_low, tau_high, points)
-        apertures = np.linspace(aperture_low, aperture_high, points)
-        for tau in taus:
-            for aperture in apertures:
-                cost = residual(tau, aperture)
-                if best is None or cost < best[0]:
-                    best = (cost, tau, aperture)
-        tau_width = (tau_high - tau_low) / (points - 1) * 2
-        aperture_width = (aperture_high - aperture_low) / (points - 1) * 2
-        tau_low, tau_high = max(best[1] - tau_width, 1e-13), best[1] + tau_width
-        aperture_low, aperture_high = best[2] - aperture_width, best[2] + aperture_width
-    cost, tau, aperture = best
-    for edge, value in (("time constant", tau), ("aperture", aperture)):
-        limits = tau_range if edge == "time constant" else aperture_range
-        if not limits[0] < value < limits[1]:
-            raise FitError(f"the {edge} fit ends on the edge of its range at {value:.4g} s")
-    return tau, aperture, cost
+        jacobian = np.empty((len(current), len(unit)))
+        for index in range(len(unit)):
+            shifted = unit.copy()
+            shifted[index] += delta
+            jacobian[:, index] = (evaluate(shifted) - current) / delta
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ current
+        for _ in range(12):
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12 * np.max(np.diag(normal))), -gradient)
+            trial = evaluate(unit + step)
+            if trial @ trial < cost:
+                break
+            damping *= 4
+        else:
+            break
+        unit, current, cost = unit + step, trial, float(trial @ trial)
+        damping = max(damping / 3, 1e-9)
+        if np.max(np.abs(step)) < 1e-4:
+            break
+    return unit * scale, cost

@@ -1,4 +1,4 @@
-import re
+import json
 import sys
 import time as clock
 from pathlib import Path
@@ -30,24 +30,27 @@ def echo_record(p, frames=FRAMES, seed=SEED, period=32e-9):
     return time, level
 
 
-def transistor_seconds_per_frame(folder):
-    log = (folder / "model_pulse.log").read_text()
-    cpu = re.findall(r"^cpu_seconds = (\S+)", log, re.MULTILINE)
-    deck = (folder / "model_pulse.sp").read_text()
-    tran = re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE)
-    if not cpu or not tran:
-        raise ValueError(f"{folder}: no CPU time or tran line in the pulse run")
-    return float(cpu[-1]) / (float(tran.group(1)) / 32e-9), float(cpu[-1])
+def transistor_seconds_per_frame(path):
+    """CPU seconds of the whole-circuit pulse run for each frame that it simulated."""
+    runs = json.loads(Path(path).read_text()).get("runs", {})
+    try:
+        cpu = float(runs["cpu_seconds"]["pulse"])
+        simulated = float(runs["pulse_simulated_s"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{path}: no CPU time or simulated time of the pulse run") from None
+    if cpu <= 0 or simulated <= 0:
+        raise ValueError(f"{path}: the pulse run's CPU time and simulated time must be positive")
+    return cpu / (simulated / 32e-9), cpu
 
 
 def main():
     if len(sys.argv) != 2:
-        print("usage: long_run.py MODEL_RUN_FOLDER", file=sys.stderr)
+        print("usage: long_run.py PARAMETER_FILE", file=sys.stderr)
         return 2
-    folder = Path(sys.argv[1])
+    path = Path(sys.argv[1])
     try:
-        p = model.Parameters.load(folder / "model_parameters.json")
-        per_frame, total = transistor_seconds_per_frame(folder)
+        p = model.Parameters.load(path)
+        per_frame, total = transistor_seconds_per_frame(path)
     except (OSError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -58,11 +61,12 @@ def main():
     launches, reads = model.frames(time, level, vctrl, p, noise_scale=1.0, seed=SEED)
     seconds = clock.process_time() - started
 
-    print(f"parameters from {folder} ({p.corner})")
+    print(f"parameters from {path} ({p.corner})")
     print(f"frames = {len(launches)}")
     print(f"model_cpu_s = {seconds:.3g}")
-    print(f"model_cpu_ms_per_frame = {seconds / len(launches) * 1e3:.3g}")
+    print(f"model_frames_per_s = {len(launches) / seconds:.4g}")
     print(f"transistor_cpu_s_per_frame = {per_frame:.3g} (pulse run, {total:.0f} s in all)")
+    print(f"speed_up = {per_frame * len(launches) / seconds:.3g}")
     print(f"mean_read_v = {reads.mean():.6g}")
     return 0
 

@@ -7,6 +7,7 @@ import numpy as np
 CELLS = 32
 SEGMENT = 8
 TRACKING_TAPS = 3
+TRACKING_STEP = 10e-12
 
 
 @dataclass
@@ -62,17 +63,28 @@ def frozen_launch(clock, stop):
 
 
 def step(vctrl, p):
+    """Step of a line that has written for a long time."""
     return 1.0 / (1.0 / p.step_ref + p.step_slope * (vctrl - p.vctrl_ref))
 
 
-def sampling_instants(launch, vctrl, p):
-    pitch = step(vctrl, p)
-    first = np.asarray(launch)[..., None] + p.latency_fixed + p.latency_steps * pitch
+def settling(launch, p, start=Clock.first_edge):
+    """Share of the line's start-up offset left at a launch, after writing from start.
+
+    Each wave kicks the starver bias of the delay line, which settles over a few hundred ns
+    of writing, so the first frames after the memory starts writing run a shorter step.
+    """
+    return np.exp(-np.maximum(np.asarray(launch, dtype=float) - start, 0.0) / p.settle_tau)
+
+
+def sampling_instants(launch, vctrl, p, start=Clock.first_edge):
+    left = settling(launch, p, start)[..., None]
+    pitch = step(vctrl, p) * (1 - p.step_settle * left)
+    first = np.asarray(launch)[..., None] + p.latency_fixed + p.latency_steps * step(vctrl, p) - p.latency_settle * left
     return first + np.arange(CELLS) * pitch + p.tap_offset
 
 
 def joining_instants(instants, vctrl, p):
-    return instants - TRACKING_TAPS * step(vctrl, p)
+    return instants - TRACKING_TAPS * (instants[..., -1:] - instants[..., :1]) / (CELLS - 1)
 
 
 # tracking response
@@ -104,27 +116,39 @@ def buffered(time, vin, p):
 
 
 def tracked(time, vin, instants, joins, previous, p):
-    """Hold-node level of a first-order branch that starts from its old sample at the join."""
-    ends = instants + p.aperture
-    length = np.maximum(ends - joins, 0.0)
-    span = np.minimum(length, 16 * p.tau)
-    # Each piece of the input between grid points is taken as a straight line, and its
-    # product with the exponential is integrated exactly.
-    back = span[..., None] * np.linspace(0.0, 1.0, 161)
-    level = np.interp(ends[..., None] - back, time, vin)
-    decay = np.exp(-back / p.tau)
-    slope = np.diff(level, axis=-1) / np.maximum(np.diff(back, axis=-1), 1e-30)
-    near = (level[..., :-1] + p.tau * slope) * decay[..., :-1]
-    far = (level[..., 1:] + p.tau * slope) * decay[..., 1:]
-    integral = np.sum(near - far, axis=-1)
-    return integral + previous * np.exp(-length / p.tau)
+    """Hold-node level of a branch whose time constant follows its own level.
+
+    dy/dt = (x - y) / (tau * (1 + tau_level * (y - centre)))
+
+    from the cell's old sample at its join, and the cell keeps y at its sampling instant
+    t_i + aperture + aperture_level * (x(t_i) - centre). Each step holds tau at its starting
+    level and takes the input between its ends as a straight line, which it follows exactly.
+    """
+    instants, joins = np.broadcast_arrays(np.asarray(instants, dtype=float), np.asarray(joins, dtype=float))
+    at_strobe = np.interp(instants, time, vin)
+    ends = instants + p.aperture + p.aperture_level * (at_strobe - p.centre)
+    length = np.maximum(ends - joins, 1e-15)
+    count = max(int(np.ceil(length.max() / TRACKING_STEP)), 1)
+    pitch = length / count
+    level = np.broadcast_to(np.asarray(previous, dtype=float), instants.shape).copy()
+    now = joins.copy()
+    before = np.interp(now, time, vin)
+    for _ in range(count):
+        now = now + pitch
+        after = np.interp(now, time, vin)
+        tau = p.tau * np.maximum(1 + p.tau_level * (level - p.centre), 0.2)
+        slope = (after - before) / pitch
+        level = after - tau * slope + (level - before + tau * slope) * np.exp(-pitch / tau)
+        before = after
+    return level
 
 
 # cell transfer
 
 def write_transfer(level, p):
     offset = level - p.centre
-    return p.write_offset + p.write_gain * offset + p.write_curvature * offset ** 2 + p.write_cell_offset
+    return (p.write_offset + (p.write_gain + p.write_cell_gain) * offset + p.write_curvature * offset ** 2
+            + p.write_cell_offset)
 
 
 def write_memory(held, previous, p):

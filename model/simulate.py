@@ -12,14 +12,14 @@ class SimulationError(Exception):
     pass
 
 
-def render(template, folder, values):
+def render(template, folder, values, name=None):
     text = (BENCHES / template).read_text()
-    for name, value in values.items():
-        text = text.replace(f"@{name}@", str(value))
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
     left = sorted(set(re.findall(r"@([a-z_]+)@", text)))
     if left:
         raise SimulationError(f"{template}: no value for {', '.join(left)}")
-    deck = Path(folder) / template
+    deck = Path(folder) / (name or template)
     deck.write_text(text)
     return deck
 

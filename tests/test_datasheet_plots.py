@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc" / "plots"))
 import table_aperture as aperture
 import table_area as area
+import plot_bandwidth as bandwidth
 import plot_droop as droop
 import table_power as power
 import plot_step as step
@@ -69,6 +70,36 @@ def test_curve_that_never_crosses_fails():
         crossing([0.4, 0.5], [1.3, 1.2], 1.0)
 
 
+# bandwidth
+
+def single_pole(pole_hz, count=361):
+    frequencies = [10 ** (4 + index / 40) for index in range(count)]
+    return frequencies, [-10 * math.log10(1 + (frequency / pole_hz) ** 2) for frequency in frequencies]
+
+
+def test_minus_3db_of_the_bench_sweep():
+    assert bandwidth.minus_3db(*single_pole(400e6)) == pytest.approx(400e6, rel=0.002)
+    assert bandwidth.minus_3db(*single_pole(800e6)) == pytest.approx(800e6, rel=0.002)
+
+
+def test_rising_response_has_no_minus_3db():
+    frequencies, gains = single_pole(400e6)
+    with pytest.raises(SheetError):
+        bandwidth.minus_3db(frequencies, [-gain for gain in gains])
+
+
+def test_bandwidth_file_known_answer_and_bad_files(tmp_path):
+    frequencies, gains = single_pole(400e6)
+    lines = ["frequency_hz gain_db"] + [f"{frequency:g} {gain:g}" for frequency, gain in zip(frequencies, gains)]
+    (tmp_path / "bw_response.txt").write_text("\n".join(lines) + "\n")
+    assert bandwidth.minus_3db(*bandwidth.load(tmp_path)) == pytest.approx(400e6, rel=0.002)
+    with pytest.raises(SheetError):
+        bandwidth.load(tmp_path / "absent")
+    (tmp_path / "bw_response.txt").write_text("\n".join(lines[:50] + ["1e6 -0.1 3"] + lines[50:]) + "\n")
+    with pytest.raises(SheetError):
+        bandwidth.load(tmp_path)
+
+
 # noise integral
 
 def test_white_noise_integral():
@@ -81,6 +112,11 @@ def test_flicker_noise_integral():
     frequencies = [10 ** (3 + index / 10) for index in range(31)]
     densities = [math.sqrt(1e-12 / frequency) for frequency in frequencies]
     assert integrated_rms(frequencies, densities) == pytest.approx(math.sqrt(1e-12 * math.log(1e3)), rel=1e-9)
+
+
+def test_noise_file_missing_fails(tmp_path):
+    with pytest.raises(SheetError):
+        read_columns(tmp_path / "noise_hold.txt", 2)
 
 
 def test_noise_file_garbled_fails(tmp_path):
@@ -97,10 +133,18 @@ def test_droop_envelope_in_both_orders():
     falling = {0.5: 0.0, 100.5: -2.0, 500.5: -4.5}
     rising = {0.5: 0.0, 100.5: 0.5, 500.5: 1.5}
     for curves in ([falling, rising], [rising, falling]):
-        lowest, highest, worst = droop.envelope(curves, times)
+        lowest, highest, droop_mv = droop.envelope(curves, times)
         assert lowest == [0.0, -2.0, -4.5]
         assert highest == [0.0, 0.5, 1.5]
-        assert worst == 4.5
+        assert droop_mv == 4.5
+
+
+def test_droop_is_taken_at_the_last_hold_time():
+    times = [0.5, 10.5, 500.5]
+    dipping = {0.5: 0.0, 10.5: -1.8, 500.5: -0.4}
+    rising = {0.5: 0.0, 10.5: -0.2, 500.5: 0.9}
+    for curves in ([dipping, rising], [rising, dipping]):
+        assert droop.envelope(curves, times)[2] == 0.9
 
 
 def test_droop_envelope_needs_the_same_times():
@@ -108,8 +152,42 @@ def test_droop_envelope_needs_the_same_times():
         droop.envelope([{0.5: 0.0}, {1.5: 0.0}], [0.5])
 
 
+def write_droop(folder, levels=(0.15, 0.36, 0.0), cells=range(32), extra=()):
+    lines = ["trunk_v cell level hold_ns change_mv"]
+    for trunk in levels:
+        for cell in cells:
+            for hold in (0.5, 500.5):
+                change = -0.01 * cell * (hold - 0.5) / 500 if trunk else 0.02 * cell * (hold - 0.5) / 500
+                lines.append(f"{trunk:g} {cell} 0.3 {hold:g} {change:g}")
+    (folder / "array_hold_curve.txt").write_text("\n".join(lines + list(extra)) + "\n")
+
+
+def test_droop_file_known_answer(tmp_path):
+    write_droop(tmp_path)
+    cases = droop.load(tmp_path)
+    assert list(cases) == [0.15, 0.36, 0.0]
+    curves = list(cases[0.0].values())
+    assert droop.envelope(curves, sorted(curves[0]))[2] == pytest.approx(0.62)
+    curves = list(cases[0.36].values())
+    lowest, highest, droop_mv = droop.envelope(curves, sorted(curves[0]))
+    assert lowest == pytest.approx([0, -0.31])
+    assert droop_mv == pytest.approx(0.31)
+
+
 def test_droop_file_without_every_cell_fails(tmp_path):
-    (tmp_path / "sheet_droop.txt").write_text("cell level hold_ns change_mv\n0 0.36 0.5 0\n")
+    write_droop(tmp_path, cells=range(31))
+    with pytest.raises(SheetError):
+        droop.load(tmp_path)
+
+
+def test_droop_file_with_a_point_twice_fails(tmp_path):
+    write_droop(tmp_path, extra=["0.15 3 0.3 500.5 -0.2"])
+    with pytest.raises(SheetError):
+        droop.load(tmp_path)
+
+
+def test_droop_file_in_the_old_format_fails(tmp_path):
+    (tmp_path / "array_hold_curve.txt").write_text("cell level hold_ns change_mv\n0 0.36 0.5 0\n")
     with pytest.raises(SheetError):
         droop.load(tmp_path)
 
@@ -213,9 +291,84 @@ def test_standard_cell_area_from_yosys():
 
 # step against vctrl
 
+def tries(*points):
+    return [{"vctrl_v": control, "step1_ns": step_ns + 0.001, "step2_ns": step_ns, "latency1_ns": latency + 0.1,
+             "latency2_ns": latency} for control, step_ns, latency in points]
+
+
 def test_control_and_latency_at_one_ns_in_both_orders():
-    rows = [{"vctrl_v": 0.5, "step_ns": 1.1, "latency_ns": 7.0}, {"vctrl_v": 0.6, "step_ns": 0.9, "latency_ns": 5.0}]
+    rows = tries((0.5, 1.1, 7.0), (0.6, 0.9, 5.0))
     for ordered in (rows, rows[::-1]):
-        control, latency = step.at_one_ns(ordered)
+        control, slope, latency = step.at_one_ns(ordered)
         assert control == pytest.approx(0.55)
+        assert slope == pytest.approx(-2.0)
         assert latency == pytest.approx(6.0)
+
+
+def test_the_two_tries_nearest_one_ns_set_the_point():
+    rows = tries((0.40, 1.5, 9.0), (0.52, 1.004, 6.2), (0.53, 0.998, 6.1))
+    for ordered in (rows, rows[::-1], rows[1:] + rows[:1]):
+        control, slope, latency = step.at_one_ns(ordered)
+        assert control == pytest.approx(0.52 + 0.01 * 4 / 6)
+        assert slope == pytest.approx(-0.6)
+
+
+def test_a_search_that_ended_at_its_first_try():
+    assert step.at_one_ns(tries((0.5223, 0.9995, 6.13))) == (0.5223, None, 6.13)
+
+
+def test_tries_with_the_same_step_fail():
+    with pytest.raises(SheetError):
+        step.at_one_ns(tries((0.50, 1.01, 6.0), (0.51, 1.01, 6.0)))
+
+
+def test_step_file_known_answer_and_bad_files(tmp_path):
+    header = "vctrl_v step1_ns step2_ns latency1_ns latency2_ns"
+    (tmp_path / "dltune_tries.txt").write_text(f"{header}\n0.6 0.95 0.9 5.1 5.0\n0.5 1.15 1.1 7.1 7.0\n")
+    rows = step.load(tmp_path)
+    assert [row["vctrl_v"] for row in rows] == [0.5, 0.6]
+    assert step.at_one_ns(rows)[0] == pytest.approx(0.55)
+    with pytest.raises(SheetError):
+        step.load(tmp_path / "absent")
+    (tmp_path / "dltune_tries.txt").write_text(f"{header}\n0.6 0.95 0.9 5.1 5.0\n0.6 0.95 0.9 5.1 5.0\n")
+    with pytest.raises(SheetError):
+        step.load(tmp_path)
+    (tmp_path / "dltune_tries.txt").write_text("vctrl_v step_ns latency_ns\n0.5 1.1 7.0\n")
+    with pytest.raises(SheetError):
+        step.load(tmp_path)
+
+
+def write_delay_table(path, rows, first="# generated by tables/delay_table.py: mean step of one wave"):
+    path.write_text("\n".join([first, "corner,vctrl_v,step_ns"] + rows) + "\n")
+
+
+def test_delay_table_known_answer(tmp_path):
+    write_delay_table(tmp_path / "delay.csv", ["tt,0.6,0.83", "tt,0.4,1.63", "ss,0.4,1.56", "ss,0.6,1.01"])
+    table = step.read_delay_table(tmp_path / "delay.csv")
+    assert table["tt"] == [(0.4, 1.63), (0.6, 0.83)]
+    assert table["ss"] == [(0.4, 1.56), (0.6, 1.01)]
+
+
+@pytest.mark.parametrize("rows, first", [
+    (["tt,0.4,1.63", "tt,0.6,fast"], None),
+    (["tt,0.4,1.63", "tt,0.6"], None),
+    (["tt,0.4,1.63"], None),
+    (["tt,0.4,1.63", "tt,0.6,0.83"], "corner,vctrl_v,step_ns"),
+])
+def test_bad_delay_table_fails(tmp_path, rows, first):
+    path = tmp_path / "delay.csv"
+    if first is None:
+        write_delay_table(path, rows)
+    else:
+        write_delay_table(path, rows, first)
+    with pytest.raises(SheetError):
+        step.read_delay_table(path)
+    with pytest.raises(SheetError):
+        step.read_delay_table(tmp_path / "absent.csv")
+
+
+def test_the_committed_delay_table_has_every_corner():
+    table = step.read_delay_table(Path(__file__).parent.parent / "tables" / "delay_table.csv")
+    for corner in ("tt", "ss", "ff", "ss_cold", "fs_cold"):
+        controls = [control for control, _ in table[corner]]
+        assert len(controls) >= 5 and controls[0] < 0.5 < controls[-1]

@@ -160,3 +160,20 @@ def test_garbled_and_missing_runs_fail():
     assert run("func_old_swing_file").returncode != 0
     assert run("func_no_held").returncode != 0
     assert run("func_one_record").returncode != 0
+
+
+def test_judged_cells_alone_give_the_same_figures():
+    every = run("func_good")
+    judged = run("func_judged_only")
+    assert judged.returncode == 0, judged.stderr
+    assert judged.stdout == every.stdout
+
+
+def test_segment_without_both_levels_fails():
+    result = run("func_segment_one_level")
+    assert result.returncode != 0
+    assert "segment 1" in result.stderr
+
+
+def test_records_read_in_other_cells_fail():
+    assert run("func_cells_differ").returncode != 0

@@ -102,3 +102,32 @@ def test_a_parameter_without_a_unit_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ValueError):
         model.Parameters.load(path)
+
+
+def test_the_step_settles_after_writing_starts(p):
+    values = dict(p.values)
+    values["step_settle"] = {"value": 0.02, "unit": "1"}
+    values["latency_settle"] = {"value": 100e-12, "unit": "s"}
+    settled = model.Parameters(values)
+    first = model.sampling_instants(CLOCK.first_edge, p.vctrl_ref, settled)
+    late = model.sampling_instants(CLOCK.first_edge + 10e-6, p.vctrl_ref, settled) - 10e-6
+    assert (first[-1] - first[0]) / 31 == pytest.approx(0.98e-9, rel=1e-6)
+    assert (late[-1] - late[0]) / 31 == pytest.approx(1e-9, rel=1e-6)
+    assert late[0] - first[0] == pytest.approx(100e-12, abs=1e-15)
+    at_tau = model.sampling_instants(CLOCK.first_edge + 200e-9, p.vctrl_ref, settled) - 200e-9
+    assert (at_tau[-1] - at_tau[0]) / 31 == pytest.approx(1e-9 * (1 - 0.02 / np.e), rel=1e-6)
+
+
+def test_the_tracking_slows_with_level(p):
+    values = dict(p.values)
+    values["tau_level"] = {"value": 2.0, "unit": "1/V"}
+    slowed = model.Parameters(values)
+    time = np.array([0.0, 1e-9, 1e-9 + 1e-15, 10e-9])
+    instants = np.array([1e-9 + 200e-12 - p.aperture])
+    fractions = []
+    for low, high in ((0.65, 0.75), (0.85, 0.95)):
+        level = model.tracked(time, np.array([low, low, high, high]), instants, instants - 3e-9, low, slowed)
+        fractions.append(float((level[0] - low) / (high - low)))
+    expected = [1 - np.exp(-200e-12 / (p.tau * (1 + 2.0 * (mid - p.centre)))) for mid in (0.7, 0.9)]
+    assert fractions[0] > fractions[1]
+    assert fractions == pytest.approx(expected, abs=0.02)

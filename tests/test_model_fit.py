@@ -48,12 +48,15 @@ def test_transfer_recovers_gain_curvature_and_cell_offsets():
     levels = [0.675, 0.8, 0.925]
     cells = 1e-3 * np.sin(np.arange(32))
     cells -= cells.mean()
-    held = np.array([0.26 + 0.8 * (x - 0.8) - 0.3 * (x - 0.8) ** 2 + cells for x in levels])
-    offset, gain, curvature, found = fit.transfer(levels, held, 0.8)
+    gains = 3e-3 * np.cos(np.arange(32))
+    gains -= gains.mean()
+    held = np.array([0.26 + (0.8 + gains) * (x - 0.8) - 0.3 * (x - 0.8) ** 2 + cells for x in levels])
+    offset, gain, curvature, found, found_gains = fit.transfer(levels, held, 0.8)
     assert offset == pytest.approx(0.26)
     assert gain == pytest.approx(0.8)
     assert curvature == pytest.approx(-0.3)
     assert found == pytest.approx(cells, abs=1e-12)
+    assert found_gains == pytest.approx(gains, abs=1e-12)
 
 
 def test_transfer_needs_three_levels():
@@ -140,13 +143,18 @@ def test_readout_twice_refuses_what_cannot_tell_the_memory():
         fit.readout_twice(np.array([level, level]), reads, np.array([previous[0], previous[0]]), 0.26)
 
 
-def test_tracking_finds_the_minimum_and_refuses_the_range_edge():
-    residual = lambda tau, aperture: (tau - 180e-12) ** 2 + (aperture + 25e-12) ** 2
-    tau, aperture, _ = fit.tracking(residual, (20e-12, 1e-9), (-400e-12, 400e-12))
-    assert tau == pytest.approx(180e-12, abs=1e-12)
-    assert aperture == pytest.approx(-25e-12, abs=1e-12)
+def test_least_squares_recovers_a_decay_and_its_offset():
+    time = np.linspace(0, 1e-9, 60)
+    wave = 0.2 * np.exp(-time / 180e-12) - 25e-3
+    found, cost = fit.least_squares(lambda values: values[0] * np.exp(-time / values[1]) + values[2] - wave,
+                                    (0.1, 300e-12, 0.0), (0.1, 100e-12, 0.01))
+    assert found == pytest.approx([0.2, 180e-12, -25e-3], rel=1e-4)
+    assert cost < 1e-12
+
+
+def test_least_squares_refuses_a_residual_that_is_not_finite():
     with pytest.raises(FitError):
-        fit.tracking(residual, (300e-12, 1e-9), (-400e-12, 400e-12))
+        fit.least_squares(lambda values: np.array([np.nan, values[0]]), (1.0,), (1.0,))
 
 
 def test_crossings_tell_rising_from_falling():
@@ -183,22 +191,76 @@ def test_the_start_point_comes_from_the_corner_row_of_the_delay_table():
         bench.start_control("tt", 1.08, 27)
 
 
-def test_an_edge_keeps_its_crossing_times():
+def strobe_waves(frames, pitch, latency, offsets, cells=range(32), supply=1.2):
+    """Columns of clock rises and strobe falls at known times, frame k at pitch(k) and latency(k)."""
     import bench
-    time = np.linspace(0, 1e-9, 1001)
-    values = np.clip((time - 0.4e-9) / 0.2e-9, 0, 1) * 1.2
-    points = bench.edge_shape(time, values, 0, 1e-9, 1.2)
-    assert [level for _, level in points] == pytest.approx([f * 1.2 for f in bench.EDGE_FRACTIONS])
-    assert points[3][0] == pytest.approx(0.5e-9, abs=1e-12)
-    falling = bench.edge_shape(time, 1.2 - values, 0, 1e-9, 1.2)
-    assert falling[0][1] == pytest.approx(0.97 * 1.2)
-    assert falling[3][0] == pytest.approx(0.5e-9, abs=1e-12)
+    time = np.arange(0, (frames + 2) * 32e-9, 5e-12)
+    ramp = lambda start, end: np.clip((time - start) / 50e-12 + 0.5, 0, 1) - np.clip((time - end) / 50e-12 + 0.5, 0, 1)
+    clock_rises = bench.launches(frames)
+    columns = {"time": time, "clk": np.zeros_like(time)}
+    for rise in clock_rises:
+        columns["clk"] += supply * ramp(rise, rise + 12.8e-9)
+    for cell in cells:
+        wave = np.zeros_like(time)
+        for frame, rise in enumerate(clock_rises):
+            fall = rise + latency(frame) + cell * pitch(frame) + offsets[cell]
+            wave += supply * ramp(fall - 3 * pitch(frame), fall)
+        columns[f"s{cell}"] = wave
+    return columns
 
 
-def test_a_pulse_record_without_every_cell_fails(tmp_path):
+def settled_timing(running, share, tau, fixed, per_step, settle):
     import bench
-    lines = ["record cell strobe read"]
-    lines += [f"{record} {cell} {cell * 1e-9} 0.8" for record in (0, 1) for cell in range(32) if (record, cell) != (1, 7)]
-    (tmp_path / "model_pulse_reads.txt").write_text("\n".join(lines) + "\n")
+    age = lambda frame: bench.launches(frame + 1)[-1] - 4.1e-9
+    pitch = lambda frame: running * (1 - share * np.exp(-age(frame) / tau))
+    latency = lambda frame: fixed + per_step * running - settle * np.exp(-age(frame) / tau)
+    return pitch, latency
+
+
+def test_timing_comes_from_the_training_frames():
+    import bench
+    offsets = 4e-12 * np.sin(np.arange(32))
+    offsets -= offsets[0] + (offsets[-1] - offsets[0]) * np.arange(32) / 31
+    training = strobe_waves(bench.TRAINING_FRAMES, *settled_timing(1.015e-9, 0.02, 200e-9, 0.3e-9, 6, 0.1e-9), offsets)
+    first = strobe_waves(bench.TIMING_FRAMES, *settled_timing(1.015e-9, 0.02, 200e-9, 0.3e-9, 6, 0.1e-9),
+                         np.zeros(32), cells=(0, 8))
+    second = strobe_waves(bench.TIMING_FRAMES, *settled_timing(0.95e-9, 0.02, 200e-9, 0.3e-9, 6, 0.1e-9),
+                          np.zeros(32), cells=(0, 8))
+    found, rms = bench.timing_fit(training, first, second, 0.52, 1.2)
+    value = {name: entry[0] for name, entry in found.items()}
+    assert value["step_ref"] == pytest.approx(1.015e-9, abs=0.3e-12)
+    assert value["step_settle"] == pytest.approx(0.02, abs=0.002)
+    assert value["settle_tau"] == pytest.approx(200e-9, rel=0.1)
+    assert value["step_slope"] == pytest.approx((1 / 0.95e-9 - 1 / 1.015e-9) / bench.SPREAD, rel=0.01)
+    assert value["latency_steps"] == pytest.approx(6, abs=0.1)
+    assert value["latency_fixed"] == pytest.approx(0.3e-9, abs=10e-12)
+    assert value["latency_settle"] == pytest.approx(0.1e-9, abs=5e-12)
+    assert value["tap_offset"] == pytest.approx(offsets, abs=1e-12)
+    assert rms < 0.2e-12
+
+
+def test_timing_refuses_a_frame_without_its_strobe_fall():
+    import bench
+    law = settled_timing(1e-9, 0.01, 200e-9, 0.3e-9, 6, 0.0)
+    training = strobe_waves(bench.TRAINING_FRAMES, *law, np.zeros(32))
+    run = strobe_waves(bench.TIMING_FRAMES, *law, np.zeros(32), cells=(0, 8))
+    training["s7"] = np.where(training["time"] > 200e-9, 0.0, training["s7"])
     with pytest.raises(FitError):
-        bench.pulse_reads(tmp_path)
+        bench.timing_fit(training, run, run, 0.52, 1.2)
+
+
+def test_a_pulse_run_without_every_strobe_fall_fails(tmp_path):
+    import bench
+    time = np.arange(0, 300e-9, 0.1e-9)
+    holds = [f"h{cell}" for cell in range(32)]
+    columns = {"time": time, "vout": np.full_like(time, 0.8)}
+    instants = 20e-9 + np.arange(32) * 1e-9
+    for cell in range(32):
+        columns[f"s{cell}"] = np.where((time > instants[cell] - 3e-9) & (time < instants[cell]), 1.2, 0.0)
+        columns[holds[cell]] = np.full_like(time, 0.25)
+    columns["s7"] = np.zeros_like(time)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    (tmp_path / "model_pulse.txt").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    with pytest.raises(FitError):
+        bench.pulse_reads(tmp_path, holds, instants, 100e-9, 1.2)

@@ -53,3 +53,18 @@ def test_garbled_file_fails(tmp_path):
     result = run(tmp_path, "tstep_garbled.txt")
     assert result.returncode != 0
     assert "step_rms_ps" not in result.stdout
+
+
+def test_short_mean_step_is_scaled_up(tmp_path):
+    # 16 steps of 0.98 ns and 15 of 0.94 ns, a mean of 0.9606 ns, referred to 1.0 ns
+    spread = 40 * math.sqrt(16 * 15) / 31
+    mean = (16 * 0.98 + 15 * 0.94) / 31
+    assert math.isclose(figure(run(tmp_path, "tstep_short_steps.txt")), spread / mean, abs_tol=0.01)
+
+
+def test_long_mean_step_is_not_scaled_down(tmp_path):
+    # 16 steps of 1.06 ns and 15 of 1.02 ns, a mean of 1.0406 ns
+    spread = 40 * math.sqrt(16 * 15) / 31
+    result = run(tmp_path, "tstep_long_steps.txt")
+    assert math.isclose(figure(result), spread, abs_tol=0.01)
+    assert re.search(r"^mean_step_ns = 1\.0406", result.stdout, re.MULTILINE)

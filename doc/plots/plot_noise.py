@@ -14,7 +14,7 @@ def draw(folder, path):
     figure, axes = plt.subplots(figsize=(6.0, 3.5), dpi=100)
     totals = []
     for name, title in (("track", "track, at the hold node"), ("hold", "hold, cell read onto col")):
-        frequencies, densities = read_columns(f"{folder}/sheet_noise_{name}.txt", 2)
+        frequencies, densities = read_columns(f"{folder}/noise_{name}.txt", 2)
         total = integrated_rms(frequencies, densities)
         totals.append(total)
         axes.loglog(frequencies, [1e9 * density for density in densities], linewidth=1.0,
@@ -26,7 +26,7 @@ def draw(folder, path):
     axes.tick_params(labelsize=6)
     axes.grid(which="both", linewidth=0.3)
     axes.legend(fontsize=6)
-    figure.suptitle(f"sheet_noise, {run_label(folder)}", fontsize=7, y=0.02, va="bottom")
+    figure.suptitle(f"noise, {run_label(folder)}", fontsize=7, y=0.02, va="bottom")
     figure.tight_layout(pad=0.3, rect=(0, 0.05, 1, 1))
     figure.savefig(path)
 

@@ -59,6 +59,11 @@ def read_table_text(path, number, field):
 
 def run_label(folder):
     """Corner of a run and what it simulated, from its deck and netlist."""
+    return ", ".join(run_parts(folder))
+
+
+def run_parts(folder):
+    """Condition of a run (process, supply, temperature and any passive corners) and what it simulated."""
     folder = Path(folder)
     deck, cells = folder / "run.sp", folder / "cells.spice"
     for path in (deck, cells):
@@ -74,8 +79,10 @@ def run_label(folder):
     parts += [f"{listing(schematic)} schematic"] if schematic else []
     if not parts:
         raise SheetError(f"{cells}: names no block")
-    source = ", ".join(parts)
-    return f"{first[len('* run at '):]}, {source}"
+    condition = first[len("* run at "):]
+    if len(condition.split(", ")) < 3:
+        raise SheetError(f"{deck}: the first line does not give process, supply and temperature")
+    return condition, ", ".join(parts)
 
 
 def crossing(xs, ys, level):

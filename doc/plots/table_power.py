@@ -1,4 +1,4 @@
-"""Supply power of each block while writing and while reading, from the sheet_power bench."""
+"""Supply power of each block while writing and while reading, from the func bench."""
 
 import sys
 from pathlib import Path

@@ -1,18 +1,13 @@
-gavel-strobe model array: held levels, tracking and reads of the array with its buffer and bias
+gavel-strobe model read: a staircase written through the cell switches, held, then read twice
 .include @header@
 .include @netlist@
-
-* The read memory is a change of under 0.1 mV between two reads, below the settling error
-* of a looser run. At ss_cold the same run gave a read memory of -0.40% at reltol 3e-4 with
-* the step free up to 5 ns, -0.16% at 1e-4, and +0.06% at 1e-4 with a 0.2 ns step, where
-* readmem reads 0.06% for a downward read.
 
 * The follower drains float in the operating point, where every group enable is low.
 .option rshunt=1e12
 
 vdd vdd 0 {vdd}
 
-* input through 50 ohm
+* input through 50 ohm, a level for each cell, then the centre while the cells hold
 vin vinsrc 0 pwl(
 + @input@)
 rin vinsrc vin 50
@@ -21,10 +16,10 @@ rin vinsrc vin 50
 vheld heldsrc 0 pwl(@held@)
 rheld heldsrc held 50
 
-* strobes and group enables replayed from the timing run
+* one strobe after another, every group joined while the staircase is written
 @strobes@
 
-* reads of the warm-up and the judged record
+* the record read twice
 @selects@
 
 xbuf vdd 0 vin vbn trunk sf_buffer
@@ -43,9 +38,14 @@ cload vout 0 1p
 .control
 set num_threads=1
 save vout @holds@
+
+* The self-biased readout source takes its operating point from a pseudo-transient, as in
+* the whole circuit. With Newton and gmin stepping at ss_cold it settled on a current that
+* read 6 mV higher with 2% less gain than the whole circuit.
+optran 0 0 0 10n 10u 0
 tran 0.1n @end@ 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata model_array.txt vout @holds@
+wrdata model_read.txt vout @holds@
 .endc
 .end

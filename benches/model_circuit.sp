@@ -1,9 +1,6 @@
-gavel-strobe model pulse: a 200 mV, 10 ns pulse with 1 ns edges captured and read back
+gavel-strobe model circuit: the whole circuit writing frames from its own delay line, then reading
 .include @header@
 .include @netlist@
-
-* Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
-.option reltol=3e-4
 
 .param tclk = 32n
 .param thigh = 12.8n
@@ -14,8 +11,8 @@ gavel-strobe model pulse: a 200 mV, 10 ns pulse with 1 ns edges captured and rea
 
 vdd vdd 0 {vdd}
 
-* control voltage of a 1.0 ns step from the model's step law
-vcontrol vctrlsrc 0 @vctrl@
+* control voltage
+vcontrol vctrlsrc 0 pwl(@control@)
 rcontrol vctrlsrc vctrl 1k
 
 * input through 50 ohm
@@ -24,17 +21,14 @@ vin vinsrc 0 pwl(
 rin vinsrc vin 50
 
 * clock, stop and reset
-* The warm-up record is stopped, read in full and re-armed before the judged frames, as
-* the memory runs in a system.
 vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk clksrc clk 50
-vstop stopsrc 0 pwl(0 0 @warmup_stop@ 0 {@warmup_stop@ + 0.2n} {vdd} {@warmup_stop@ + 8.2n} {vdd}
-+ {@warmup_stop@ + 8.4n} 0 @stop@ 0 {@stop@ + 0.2n} {vdd} {@stop@ + 8.2n} {vdd} {@stop@ + 8.4n} 0)
+vstop stopsrc 0 pwl(@stop@)
 rstop stopsrc stop 50
-vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd} @rearm@ {vdd} {@rearm@ + 0.2n} 0 {@rearm@ + 2.2n} 0 {@rearm@ + 2.4n} {vdd})
+vrst rstsrc 0 pwl(0 0 2n 0 2.2n {vdd})
 rrst rstsrc rst_n 50
 
-* both records read in cell order
+* reads in cell order
 @selects@
 
 * the top level, wired as in gavel_strobe
@@ -58,14 +52,17 @@ cload vout 0 1p
 
 .control
 set num_threads=1
-save clk vout s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 @holds@
+set wr_singlescale
+set wr_vecnames
+save @saves@
 
 * Operating points come from a pseudo-transient alone. Newton, gmin and source stepping
 * fail at the cold corners and cost minutes before it runs anyway.
 optran 0 0 0 10n 10u 0
-tran 0.5n @end@ 0 5n
 
-* strobe falls of the judged frame, and both records
-@measures@
+* A read settles to within a fraction of a mV in its slot only with a step of 0.2 ns or less,
+* and the read run that gives the read transfer takes the same step.
+tran 0.1n @end@ 0 0.2n
+@after@
 .endc
 .end

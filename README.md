@@ -74,10 +74,10 @@ Two commands do all the set-up on a fresh machine (each installs the Python pack
 
 | Command | What it does |
 |---|---|
-| `make pulse` | Runs the model bench at tt: block runs, the fit, and a 200 mV, 10 ns pulse with 1 ns edges on transistors and on the model, plotted to `doc/model_pulse_tt.png` |
-| `make model` | Runs the waveform model on 10,000 frames of a lidar-like echo with the parameters of a model bench run, and prints its time next to the transistor run's time for one frame |
+| `make pulse` | Runs the model bench at tt (`make pulse CORNER=ss` at another corner): the training, timing, read and noise runs, the fit, and a 200 mV, 10 ns pulse with 1 ns edges on transistors and on the model. It rewrites the corner's fitted parameters in `model/parameters/` and, at tt, the plot `doc/model_pulse_tt.png` |
+| `make model` | Runs the waveform model on 10,000 frames of a lidar-like echo with the committed parameters of tt (`make model CORNER=ss` for another corner), with no simulation, and prints its frames a second next to the CPU time of one frame of the transistor pulse run |
 | `make wctl-bench`, `make wctl-reset`, `make wctl-flow` | The logic testbench, the reset test and the OpenROAD flow of wctl |
-| `make datasheet` | Makes the datasheet's plots and tables, running the sheet benches that are missing |
+| `make datasheet` | Makes the datasheet's plots and tables from the run folders of a whole signoff run (`SIGNOFF_RUNS=...` points at another run), and stops if a data file is missing |
 | `make layout` | Draws sc_array into `build/layout/sc_array.gds` |
 | `make check` | Builds everything, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 
