@@ -2,16 +2,14 @@ gavel-strobe inl: captures along a slow input ramp, endpoint fit of each cell
 .include ../circuits/gavel_strobe.spice
 
 * Levels come within 0.3 mV of a run at reltol 1e-4 (func at tt) in two thirds of its time.
-* At 1e-3 the worst cell of func at ss_cold moved from 0.94 to 1.65% of the swing and inl
-* at ss from 0.83 to 0.89%, so the level benches stay at 3e-4. dltune, which judges the
-* mean step, keeps the tighter setting.
+* dltune, which judges the mean step, keeps the tighter setting.
 .option reltol=3e-4
 
 .param tclk = 32n
 .param thigh = 12.8n
 .param tedge = 0.2n
 .param tfirst = 4n
-.param tcapture0 = {tfirst}
+.param tcapture0 = {tfirst + tclk}
 .param tcapture = {9*tclk}
 * held follows its clock edge by 0.4 to 0.6 ns, so the first read starts at least 10 ns after it
 .param tread = {4*tclk + 10.8n}
@@ -36,11 +34,9 @@ vin vinsrc 0 pwl(0 0.8 1u 0.8)
 rin vinsrc vin 50
 
 * clock, stop and reset
-* Capture 0 is the first wave after the operating point, and every later capture the
+* Capture 0 is the second wave after the operating point, and every later capture the
 * first wave after a re-arm. Each is stopped 9.3 ns after its launch, read from 10 ns after
 * held, and re-armed after its last read, 9 clock periods after its launch.
-* Capture 0 on the second wave, written over a frame at its own level, gave a first step
-* 0.5 mV short of the next at ss and 0.766% against 0.832% now.
 vclk clksrc 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {thigh - tedge} {tclk})
 rclk clksrc clk 50
 vstop stopsrc 0 pulse(0 {vdd} {tcapture0 + 9.3n} {tedge} {tedge} 8n {tcapture})
@@ -53,8 +49,9 @@ rrst rstsrc rst_n 50
 * The 8 cells hold every place in a segment once and both ends of the array, and stand for
 * all 32. With every cell read, 20 periods a capture, this deck gave 0.437 to 0.545% at ss
 * (schematic, outside CI), 0.028% rms about the mean, and its worst cell, 22, is one of the 8.
-* 16 cells would need 12 periods a capture, 1919 ns in all against 1415 ns, which at this
-* deck's CPU time per ns (555 s at tt, extracted array) comes to about 750 s.
+* 16 cells would need 12 periods a capture, 1950 ns in all against 1446 ns. At this deck's
+* CPU time per ns (583 s at tt, schematic) that comes to about 770 s, against 639 s for the
+* deck with its warm-up record, run beside it.
 vrsel0 rselsrc0 0 pulse(0 {vdd} {tcapture0 + tread + 0*tslot} 0.3n 0.3n 14.1n {tcapture})
 rrsel0 rselsrc0 rsel0 100
 rrsel1 rsel1 0 100
@@ -123,9 +120,7 @@ alter @vin[pwl] = [ 0 $vbottom 1e-6 $vbottom ]
 
 * Operating points from here on come from a pseudo-transient alone. Newton, gmin and
 * source stepping fail at the cold corners and cost minutes before it runs anyway.
-* It ends at 3 us, where every bias node at tt is that of a 10 us run to seven digits,
-* in half the time.
-optran 0 0 0 10n 3u 0
+optran 0 0 0 10n 10u 0
 
 set vctrl_save = ( v(clk) v(xtop.s0) v(xtop.s31) v(xtop.last) )
 set vctrl_source = vcontrol
@@ -136,18 +131,16 @@ set vctrl_end = xtop.last
 * taken as it is. The levels do not depend on the step to that degree, and at most corners
 * this saves one whole-circuit try.
 set vctrl_tolerance = 5e-12
-* Every capture is a wave launched from idle, so the search tunes the first wave.
-set vctrl_wave = 1
 .endc
 
 .include vctrl_search.sp
 
 .control
-* launch and latency of the chosen try, whose wave is capture 0
-meas tran tedge1 when v(clk)=$&half rise=1
-meas tran tsample1 when v(xtop.s0)=$&half fall=1
-let latency = tsample1 - tedge1
-set launch = "$&tedge1"
+* launch and latency of the second wave of the chosen try, which is capture 0
+meas tran tedge2 when v(clk)=$&half rise=2
+meas tran tsample2 when v(xtop.s0)=$&half fall=2
+let latency = tsample2 - tedge2
+set launch = "$&tedge2"
 set latency = "$&latency"
 
 * ramp from cell 0 of the first capture to cell 31 of the last
@@ -163,7 +156,7 @@ compose cells values 0 4 9 13 18 22 27 31
 echo "capture cell input read source_vsd" > inl_points.txt
 let capture = 0
 while capture < captures
-  let wave = capture + 1
+  let wave = capture + 2
   let k = 0
   while k < reads
     let cell = cells[k]

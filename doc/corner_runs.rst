@@ -273,3 +273,22 @@ inl deck was run once at ss on the schematic array with every cell read in
 each capture (20 clock periods a capture), while the readout source was being
 sized (xmn4 150 um). The cells' figures spread from 0.437 to 0.545%, and the
 worst, cell 22, is one of the eight that the bench reads.
+
+inl deck returned
+-----------------
+
+After the clean-clone run of commit 822c840, where inl missed its row at
+ss_cold, the inl deck was returned to its earlier form with a check on every
+measure, and run with ``signoff sim signoff/gavel_strobe.toml inl --corner C``
+at ss and ss_cold (extracted array): 0.766% at ss and 0.439% at ss_cold, the
+figures of the clean-clone run of commit a8ce82d. tt, ff and fs_cold were not
+run again.
+
+Model fault by hand
+-------------------
+
+tests/faults/buffer_sink_width.patch was applied to a copy of the project
+and the model bench run at tt with ``signoff sim``: err_mv_rms 8.46 mV,
+against 0.42 mV without the fault, with held levels 8.46 mV rms off and the
+tracking time constant fitted at 448 ps.
+

@@ -247,9 +247,9 @@ any pause between reads, and the first read may start 10 ns after held rises.
    * - Tap *k*, for *k* from -5 to 32
      - *k* + 5 steps after tap -5
      - design
-   * - start to the sampling edge of cell 0 at a 1.0 ns step
-     - 6.2 ns at tt
-     - sheet_step (``build/signoff/ds_sheet_step_tt``)
+   * - clock edge to the sampling edge of cell 0 at the delay table's 1.0 ns point
+     - 6.3 ns at tt in the first frames after writing starts, 6.44 ns once the line has written for a few microseconds
+     - fit of the model bench's training run at tt (document Waveform model)
    * - Cell *i* tracks
      - from tap *i* - 3 to tap *i*, 3 ns
      - design
@@ -284,9 +284,10 @@ any pause between reads, and the first read may start 10 ns after held rises.
 The aperture delay is the lag of a cell's effective sampling instant behind
 the fall of its strobe through half the supply, so a negative value means that
 the cell samples before that point. It is a parameter of the waveform model,
-fitted at each corner from block runs on transistors (sc_array extracted, the
-other blocks schematic) by the model bench, and each row names the file of its
-fit in the clean-clone run of ``.ci/run`` at commit 01eaa8f. The document
+fitted at each corner by the model bench from a training run of the whole
+circuit on transistors (sc_array extracted, the other blocks schematic), and
+each row names the file of its fit in the clean-clone run of ``.ci/run`` named
+below. The document
 Waveform model describes the fit.
 
 .. include:: plots/aperture.rst
@@ -305,7 +306,7 @@ Power and area
 --------------
 
 The power of each block was simulated with the whole circuit at tt (1.2 V,
-27 C) in the testbench sheet_power, which feeds each block from its own supply
+27 C) in the testbench func, which feeds each block from its own supply
 source. Writing is averaged over two whole frames with the input at its
 centre level, and reading over eight read slots after held. The inputs' own
 drive (clock, stop and select lines) is not counted. sc_array draws nothing
@@ -451,6 +452,7 @@ delay, and can be calibrated from a recorded edge of known time. The waveform
 model carries these terms (gain, offset and curvature of the write and the
 read, the offset of each cell, the step and latency against vctrl, the
 aperture, the tracking time constant and the memory of the previous frame),
-fitted at each corner from block runs. The document Waveform model describes
+fitted at each corner from a training run of the whole circuit and three block
+runs. The document Waveform model describes
 them and how they are fitted, and its parameters are the starting point for a
 system's own calibration.

@@ -253,7 +253,7 @@ the inl bench.
        specification's 350 MHz, because trunk pulls vbn through the sink's
        overlap.
      - The noise and bw runs without the decoupling in the runs outside CI.
-       The datasheet gives power and area per block (sheet_power at tt).
+       The datasheet gives power and area per block (func at tt).
    * - 19
      - The main job's plot had two autoscaled axes and hid the chain's gain
        and offset.
@@ -279,7 +279,7 @@ the inl bench.
      - moderate
      - One definition, benches/vctrl_search.sp, is included by every deck
        that needs a 1.0 ns step.
-     - dltune, tstep, func, inl, droop and sheet_power.
+     - dltune, tstep, func, inl and droop.
 
 Drawn circuit
 -------------

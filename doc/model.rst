@@ -238,23 +238,29 @@ Agreement with the transistors
 ------------------------------
 
 The model bench (``python3 model/bench.py``, bench model in
-signoff/gavel_strobe.toml) runs the block runs, fits the parameters, then runs
-the whole circuit on the pulse of the specification's model row and the same
-input, vctrl and stop through the model. In the whole-circuit run sc_array is the
-extracted layout, every other block its schematic, and wctl its standard cells.
-The judged frame follows a frame held near the top of the span for its first 28
-cells, so the write memory of joining cells is exercised. vctrl is the model's
-own 1.0 ns point, so the run also tests the step law. err_mv_rms is the rms over
-the 32 cells of the difference between the transistor and model reads, referred
-to the input through the model's gain. The held levels of the judged frame are
-also probed on the hold nodes, which splits the error into the write side and
-the read side. These probes and the strobe falls of the pulse run are printed
-for diagnosis and feed no parameter.
+signoff/gavel_strobe.toml) runs the training, timing, read and noise runs,
+fits the parameters, then runs the whole circuit on the pulse of the
+specification's model row and the same input, vctrl and stop through the
+model. The whole circuit starts writing at its first clock edge after a reset,
+with no record before the judged one. The judged frame is the fourth after the
+reset and follows a frame held near the top of the span for its first 28
+cells, so the write memory of joining cells is exercised. The pulse run takes
+the configuration's reltol of 1e-4 and a 0.2 ns maximum step, and vctrl is the
+training run's, so the step law's slope is fitted but not judged by this run.
+err_mv_rms is the rms over the 32 cells of the difference between the
+transistor and model reads, referred to the input through the model's gain.
+The held levels of the judged frame are also probed on the hold nodes once the
+frame has passed, which splits the error into the write side and the read side.
+These probes and the strobe falls of the pulse run are printed for diagnosis
+and feed no parameter.
 
 The figures below come from
-``signoff sim signoff/gavel_strobe.toml model --corner C --out build/signoff/wm_model_C``
-for each corner C, run outside CI with up to three simulations sharing the
-machine, so the CPU times are somewhat longer than in CI alone.
+``signoff sim signoff/gavel_strobe.toml model --corner C --out build/signoff/wm_C``
+for each corner C (extracted sc_array, schematic sf_buffer, delay_line and
+ro_bias, wctl as its standard cells), run outside CI with up to five
+simulations sharing the machine, with the fit of this version applied to
+their simulations. The committed parameter files in ``model/parameters/``
+come from the same fits.
 
 .. list-table::
    :header-rows: 1
@@ -266,95 +272,107 @@ machine, so the CPU times are somewhat longer than in CI alone.
      - ss_cold
      - fs_cold
    * - err_mv_rms (mV)
-     - 1.04
-     - 1.94
-     - 1.31
-     - 1.91
-     - 1.26
+     - 0.42
+     - 0.74
+     - 0.52
+     - 0.75
+     - 0.61
    * - held levels alone (mV rms)
-     - 0.999
-     - 1.81
-     - 1.29
-     - 1.78
-     - 1.23
-   * - strobe instants (ps rms)
-     - 9.16
-     - 9.93
-     - 22.2
-     - 11.3
-     - 8.02
-   * - triangle fit residual (mV rms)
-     - 1.4
-     - 2.34
-     - 0.729
-     - 2.36
-     - 1.77
-   * - dr_db (dB)
-     - 58.6
-     - 57.8
-     - 59.2
-     - 60.3
-     - 59.9
-   * - input noise (uV rms)
-     - 293
-     - 321
-     - 274
-     - 242
-     - 253
-   * - timing run CPU (s)
-     - 236
-     - 205
-     - 280
-     - 245
-     - 233
-   * - noise run CPU (s)
-     - 5.9
+     - 0.43
+     - 0.74
+     - 0.51
+     - 0.74
+     - 0.60
+   * - tracking fit on the frames of edges (mV rms)
+     - 0.65
+     - 0.76
+     - 0.83
+     - 0.73
+     - 0.69
+   * - step settling fit (ps rms)
+     - 0.36
+     - 0.12
+     - 0.54
+     - 0.20
+     - 0.22
+   * - strobe instants of the judged frame (ps rms)
+     - 11.5
+     - 5.6
+     - 17.0
+     - 11.6
      - 7.2
-     - 6.2
-     - 19.3
-     - 58.8
-   * - array run CPU (s)
-     - 310
-     - 304
-     - 308
-     - 307
-     - 308
-   * - pulse run CPU (s)
+   * - input noise (uV rms)
+     - 297
+     - 328
+     - 280
+     - 251
+     - 261
+   * - dr_db (dB)
+     - 58.5
+     - 57.6
+     - 59.0
+     - 60.0
+     - 59.6
+   * - training run CPU (s)
+     - 895
      - 712
-     - 599
-     - 770
-     - 601
-     - 609
+     - 1010
+     - 833
+     - 862
+   * - timing, read and noise runs CPU (s)
+     - 225
+     - 194
+     - 258
+     - 234
+     - 251
+   * - pulse run CPU (s)
+     - 465
+     - 412
+     - 488
+     - 456
+     - 460
 
-The row's limit of 1 mV rms is missed at every corner, by 4% at tt and by about
-a factor of two at ss and ss_cold. The held levels carry most of the error. At tt
-the cells on the base of the pulse are held 0.5 to 1.7 mV below the model and
-the cells on its top 0.3 to 1.0 mV below, cell 8 (on the rising edge) 2.4 mV
-above. The first cell after the falling edge (cell 20) is 6.3 mV low at ss and
-3.6 mV low at ss_cold, and cell 8 is 5.2 mV high at ss_cold, because the single
-pole of the tracking model does not follow the edges there. The strobe instants
-come within 6 to 15 ps of the whole circuit's at tt, and within 22 ps rms at ff.
+The row's limit of 1 mV rms is met at every corner. The held levels carry
+nearly all of the error, and the worst cell at ss and ss_cold (about 1.8 mV)
+is cell 9, the first cell on the top of the pulse, where the buffer's slow
+settling and the tracking law meet.
 
-Three attempts at tt are recorded. The first end-to-end run (scratch folder, not
-kept) gave 4.97 mV, because the timing came from a first wave, whose latency and
-tap offsets differ from a second wave's by up to 87 ps, and because the buffer's
-slow settling was taken for write memory. With the timing from the second of two
-waves after a quiet stretch, the slow settling in the model and the droop taken
-before held rises, the second gave 1.08 mV (scratch folder, not kept), of which
-0.90 mV rms came from the held levels and about 0.35 mV from a read gain that the
-fit traded against the read memory. The third, with a frame ahead of the array
-run's judged frames and its reads in bit-reversed order, is the tt run above,
-1.04 mV, where the read side is within 0.2 mV. The rest is an offset of the held
-levels between the array run, whose strobes are the timing run's edges replayed
-as seven points through 50 ohm, and the whole circuit, together with the
-single-pole tracking, whose fit leaves 1.4 mV rms on the triangle frame at tt.
+Three attempts were recorded before, the last at 1.04 mV at tt and 1.94 mV at
+ss, with the write side fitted from an array run whose strobes were the timing
+run's edges replayed as seven points. The attempts since are listed below; all
+ran the pulse at reltol 1e-4.
+
+Fourth attempt
+   The write side was fitted from a training run of the whole circuit. Its
+   strobes showed the step rising frame after frame (Design failures, section
+   Delay line, Step settles after writing starts), so that one step for every
+   frame put the instants of late cells over 100 ps off, and the tracking fit
+   left 2.7 mV rms at tt. Not taken to the pulse.
+Fifth attempt
+   With the settling step and a tracking time constant and aperture that
+   follow the level, the fit on the frames of edges left 0.69 mV at tt and
+   0.78 mV at ss. The pulse gave 1.64 mV at tt and 1.31 mV at ss, because the
+   read run, with its levels set on the hold nodes, read 1.2 and 0.8 mV below
+   the whole circuit.
+Sixth attempt
+   Each cell got its own gain, the training run's last frame was frozen by a
+   stop and set each cell's share of the later edges, and four reads of that
+   frame set the read offset: 0.59 mV at tt, 0.77 mV at ss and 0.79 mV at
+   fs_cold, but 2.42 mV at ss_cold, where the read run's operating point gave
+   2% less read gain than the whole circuit, and 2.82 mV at ff, where cell 27
+   alone was 7.1 mV off.
+Seventh attempt
+   The read run writes its levels through the cell switches after a
+   pseudo-transient operating point and takes the droop after the hold nodes
+   have settled. Cell 27 samples as the next frame's group 0 joins, a kick that
+   frames written back to back carry and a frozen record never does, so it takes
+   the shared gain and its offset from the frozen frame. These are the figures
+   above.
 
 Fitted values
 -------------
 
-The values below come from the same five runs. The block runs simulate the
-extracted sc_array and the schematics of sf_buffer, delay_line (with the write
-control's launch gate as standard cells) and ro_bias.
+The values below come from the same five runs.
 
 .. list-table::
    :header-rows: 1
@@ -366,41 +384,71 @@ control's launch gate as standard cells) and ro_bias.
      - ss_cold
      - fs_cold
    * - step_ref (ns)
-     - 1.0011
-     - 1.0004
-     - 0.9992
-     - 0.9997
-     - 0.9967
+     - 1.0234
+     - 1.0074
+     - 1.0252
+     - 1.0115
+     - 1.0177
+   * - step_settle (%)
+     - 2.64
+     - 0.91
+     - 3.29
+     - 1.54
+     - 2.38
+   * - settle_tau (ns)
+     - 358
+     - 331
+     - 187
+     - 217
+     - 280
    * - step_slope (1/(ns V))
-     - 2.835
-     - 1.106
-     - 3.956
-     - 2.256
-     - 2.929
+     - 2.657
+     - 1.159
+     - 3.735
+     - 2.238
+     - 2.796
    * - latency_fixed (ns)
-     - 0.172
-     - 0.578
-     - 0.312
-     - 0.341
-     - 0.255
+     - -0.033
+     - 1.075
+     - 0.396
+     - 1.095
+     - 0.299
    * - latency_steps
-     - 6.139
-     - 5.947
-     - 5.829
-     - 6.178
-     - 6.195
+     - 6.325
+     - 5.470
+     - 5.767
+     - 5.453
+     - 6.158
+   * - latency_settle (ps)
+     - 127.7
+     - 54.3
+     - 199.4
+     - 95.4
+     - 128.8
    * - tau (ps)
-     - 158.9
-     - 289.6
-     - 109.8
-     - 231.0
-     - 168.4
+     - 170.7
+     - 286.4
+     - 122.5
+     - 234.7
+     - 181.3
+   * - tau_level (1/V)
+     - 0.74
+     - 1.77
+     - -0.01
+     - 1.74
+     - 1.02
    * - aperture (ps)
-     - -67.4
-     - -92.4
-     - -49.8
-     - -94.6
-     - -78.1
+     - -54.9
+     - -80.5
+     - -39.3
+     - -78.3
+     - -61.5
+   * - aperture_level (ps/V)
+     - -10.9
+     - -77.7
+     - -23.6
+     - 19.3
+     - -16.2
    * - centre (V)
      - 0.7984
      - 0.8150
@@ -408,86 +456,86 @@ control's launch gate as standard cells) and ro_bias.
      - 0.8541
      - 0.7920
    * - write_offset (V)
-     - 0.2431
-     - 0.2473
-     - 0.2377
-     - 0.2479
-     - 0.2455
+     - 0.2425
+     - 0.2467
+     - 0.2371
+     - 0.2472
+     - 0.2447
    * - write_gain
-     - 0.8129
-     - 0.7995
-     - 0.8228
-     - 0.8230
-     - 0.8162
+     - 0.8124
+     - 0.7988
+     - 0.8214
+     - 0.8231
+     - 0.8159
    * - write_curvature (1/V)
-     - 0.032
-     - 0.034
-     - 0.035
-     - 0.028
+     - 0.036
+     - 0.039
+     - 0.051
+     - 0.029
      - 0.033
    * - slow_fraction (%)
-     - 2.63
-     - 2.55
-     - 3.13
-     - 2.93
-     - 2.94
+     - 2.54
+     - 2.51
+     - 2.92
+     - 2.81
+     - 2.83
    * - slow_tau (ns)
-     - 20.8
-     - 25.8
-     - 20.8
      - 23.2
-     - 20.8
+     - 25.8
+     - 23.2
+     - 25.8
+     - 23.2
    * - write_memory (%)
-     - 0.174
-     - 0.875
-     - 0.136
-     - 0.561
-     - 0.227
+     - 0.307
+     - 0.904
+     - 0.288
+     - 0.602
+     - 0.372
    * - droop_rate (mV/us)
-     - 0.037
-     - 0.666
-     - -0.016
-     - -0.014
-     - -0.001
+     - -0.141
+     - -0.479
+     - -0.129
+     - -0.052
+     - -0.062
    * - droop_level (1/us)
-     - 1.17
-     - 3.38
-     - 1.24
-     - 0.75
-     - 0.58
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
    * - read_offset (V)
-     - 0.8085
-     - 0.8206
-     - 0.7860
-     - 0.8652
-     - 0.8483
+     - 0.8234
+     - 0.8374
+     - 0.8002
+     - 0.8753
+     - 0.8596
    * - read_gain
-     - 0.9919
-     - 0.9750
-     - 1.0002
-     - 0.9853
-     - 0.9863
+     - 0.9914
+     - 0.9649
+     - 1.0008
+     - 0.9796
+     - 0.9821
    * - read_curvature (1/V)
-     - -0.019
-     - -0.094
-     - -0.008
-     - -0.054
-     - -0.054
+     - -0.014
+     - -0.160
+     - -0.001
+     - -0.073
+     - -0.068
    * - read_memory (%)
-     - -0.031
-     - -0.104
-     - -0.016
-     - -0.302
-     - -0.182
+     - 0.005
+     - 0.046
+     - -0.009
+     - 0.082
+     - 0.021
    * - write_noise (uV)
      - 149
-     - 163
-     - 139
+     - 162
+     - 138
      - 128
      - 133
    * - read_noise (uV)
-     - 184
-     - 194
-     - 178
-     - 150
-     - 156
+     - 189
+     - 199
+     - 183
+     - 159
+     - 163

@@ -20,29 +20,29 @@ clk, stop, rst_n ─[wctl]─ start ─[delay_line]┘ (vctrl)
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a clean clone of commit 01eaa8f, with sc_array simulated from its extracted layout and every other block from its schematic (wctl as its standard cells), in ngspice with the kit's models. The logic rows come from Icarus and OpenROAD, and dynamic_range from the model. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C. In that run the planted delay-line fault did not apply, because its patch still named the enable instances without their segment park outputs. The patch was brought up to date in commit a8ce82d, whose own clean-clone run is the one that CI time below refers to.
+Every figure below comes from the whole `signoff run` of both configurations in `.ci/run` on a clean clone of commit 822c840, with sc_array simulated from its extracted layout and every other block from its schematic (wctl as its standard cells), in ngspice with the kit's models, except the inl row. The logic rows come from Icarus and OpenROAD, and dynamic_range from the model. The worst corner is given, with the range over the five corners. Noise and droop run every corner at 125 C. In that run inl missed its row at ss_cold (1.99%), because its deck had been changed to record its first capture on the first wave after the operating point. The deck was returned to the form of commit a8ce82d, with only a check added that refuses a failed measure, so the inl row gives the clean-clone run of a8ce82d (same circuits), and the returned deck was run at ss and ss_cold outside CI (Runs outside CI).
 
 | Row | Limit | Worst | At | Range | Run | Status |
 |---|---|---|---|---|---|---|
 | function_tt | 0 cells | 0 | tt | | func | met |
-| function | 0 cells | 0 | all | worst cell 0.96 to 1.30% of the swing, against 2% | func | met |
+| function | 0 cells | 0 | all | worst cell 0.94 to 1.31% of the swing, against 2%, in the 18 judged cells of each record | func | met |
 | power | at most 10 mW | 4.65 mW | tt | | func | met |
 | bandwidth | at least 350 MHz | 415 MHz | ss | 415 to 1269 | bw | met |
-| inl | at most 1% | 0.766% | ss | 0.200 to 0.766 | inl | met |
+| inl | at most 1% | 0.766% | ss | 0.200 to 0.766 | inl (clean-clone run of a8ce82d) | met |
 | noise | at most 500 uV rms | 354 uV | ff | 328 to 354 | noise (estimate from .noise) | met |
-| droop | at most 10 mV | 1.21 mV | ff | 1.09 to 1.21 | droop, worst of four inputs after the stop | met |
-| step_mismatch | at most 30 ps rms | 17.1 ps | tt, 30 samples | 9.5 to 17.1 | tstep | met |
+| droop | at most 10 mV | 1.50 mV | ss | 0.97 to 1.50 | droop, worst of four inputs after the stop | met |
+| step_mismatch | at most 30 ps rms | 17.2 ps | tt, 30 samples | 9.3 to 17.2 | tstep | met |
 | step_tuning | 0.995 to 1.005 ns | 0.9981 ns | ss_cold | 0.9981 to 1.0017 | dltune | met |
 | startup | at most 1000 ns | 365 ns | ss_cold | 294 to 365 | startup | met |
 | array_droop | at most 10 mV | 4.05 mV | ff | 0.89 to 4.05 | array_hold (sc_array alone), worst of three trunk levels | met |
-| model_agreement | at most 1 mV rms | 1.93 mV | ss | 0.94 to 1.93 | model | met at tt, missed at the other four corners |
+| model_agreement | at most 1 mV rms | 0.750 mV | ss_cold | 0.424 to 0.750 | model | met |
 | logic_bench | 0 failures | 0 of 68 checks | | | wctl_bench | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL and mapped netlist | wctl_reset | met |
 | logic_routing | 0 violations | 0 | | routing, antenna and DRC | wctl_flow | met |
 | logic_setup_slack | at least 0 ns | 0 ns | slow | latch borrowing, see below | wctl_flow | met |
 | logic_hold_slack | at least 0 ns | 0.182 ns | fast | | wctl_flow | met |
 | bandwidth_stretch | at least 500 MHz | 415 MHz | ss | 415 to 1269 | bw | missed (stretch) |
-| dynamic_range | at least 60 dB | 57.7 dB | ss | 57.7 to 60.0 | model | missed (stretch) |
+| dynamic_range | at least 60 dB | 57.6 dB | ss | 57.6 to 60.0 | model | missed (stretch) |
 
 The project adds rows of its own, all met.
 
@@ -58,13 +58,13 @@ The project adds rows of its own, all met.
 | second_wave_step: mean step of the next wave, 32 ns later at the same vctrl | 0.995 to 1.005 ns | 0.9984 ns | ss_cold | 0.9984 to 1.0001 | dltune |
 | launch_gate: failed cases of 11 in wctl_phase | 0 | 0 | all | | wctl_phase |
 
-A stop while the clock is low gets held one clock period later, 146.5 to 146.8 ns after the stop (func prints it as held_late_ns). func's two records start 5.3 to 5.7 ns before the stop (the earliest window) and 24.5 to 24.8 ns after it (the latest), and the spread of the cells' read offsets over both records, against the chain's gain and offset, is 3.1 to 4.1 mV. droop's four cases (the input after the stop at the top of the span, at its bottom, 0.25 V below it and at 0 V) lie within 0.5 mV of each other at every corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time, the tracks' resistance inserted in the extracted array, and inl with every cell read) are kept in the document Runs outside CI, in doc/.
+A stop while the clock is low gets held one clock period later, 146.5 to 146.8 ns after the stop (func prints it as held_late_ns). func's two records start 5.3 to 5.7 ns before the stop (the earliest window) and 24.5 to 24.8 ns after it (the latest), and the spread of the judged cells' read offsets over both records, against the chain's gain and offset, is 3.0 to 4.3 mV. droop's four cases (the input after the stop at the top of the span, at its bottom, 0.25 V below it and at 0 V) lie within 0.5 mV of each other at every corner. The drawn array passes DRC, LVS and extraction in `signoff run signoff/sc_array.toml`. Rows not met, and parts not built, are listed in `signoff/pending`. Runs outside CI (crossings, step mismatch at ss_cold, the buffer without its decoupling, the overloaded input during hold, the longest clock high time, the tracks' resistance inserted in the extracted array, and inl with every cell read) are kept in the document Runs outside CI, in doc/.
 
 The document gavel-strobe datasheet, in doc/, gives the minimum, typical and maximum of every row, the timing with the aperture delay at each corner, the power and area of each block, and the main curves. The document Waveform model describes the model and its fit.
 
 ![pulse capture](doc/model_pulse_tt.png)
 
-The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, on transistors and on the model fitted from block runs, referred to the input, from the model bench at tt in the clean-clone run of commit 01eaa8f (`build/signoff/gavel_strobe/spec/model/tt`, plotted by `model/plot_pulse.py`; sc_array extracted, sf_buffer, delay_line and ro_bias schematic, wctl as its standard cells). The two differ by 0.94 mV rms.
+The plot shows the 32 cells read back after a 200 mV, 10 ns pulse with 1 ns edges, on transistors and on the model fitted from its training and block runs, referred to the input, from the model bench at tt in the clean-clone run of commit 822c840 (`build/signoff/gavel_strobe/spec/model/tt`, plotted by `model/plot_pulse.py`; sc_array extracted, sf_buffer, delay_line and ro_bias schematic, wctl as its standard cells). The two differ by 0.42 mV rms.
 
 ## Use
 
@@ -91,7 +91,7 @@ A rising `stop` is captured on its own edge and resolved by one flip-flop on the
 
 ### Record window
 
-Let the stop arrive φ after a rising clock edge (0 ≤ φ < 32 ns), let H be the clock's high time and L the delay from a rising clock edge to the sampling edge of cell 0 (6.3 ns at tt at a 1.0 ns step, from the model bench's timing fit). Cell 0 then samples at
+Let the stop arrive φ after a rising clock edge (0 ≤ φ < 32 ns), let H be the clock's high time and L the delay from a rising clock edge to the sampling edge of cell 0 (at tt 6.3 ns in the first frames after writing starts and 6.44 ns once the line has written for a few microseconds, from the fit of the model bench's training run, in the run named in the document Waveform model). Cell 0 then samples at
 
 - t0 = L − φ after the stop, for a stop while the clock is high (φ < H),
 - t0 = 32 ns + L − φ after the stop, for a stop while the clock is low (φ ≥ H),
@@ -114,7 +114,7 @@ A read depends on its own cell alone, whatever was read before it, in any order 
 
 A segment that is not joined is parked at vpark by a small NMOS whose gate is the inverse of its group enable, so while the record is held no cell's switch sees the trunk, which follows the input and falls to vss once the input leaves the span below. droop and array_hold run the input after the stop in the span, at its bottom, 0.25 V below it and at 0 V.
 
-The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates two waves 32 ns apart a try, with the clock's high time, judging the second (the steady-state wave that a record holds), at most three tries. tstep, which judges the spread of the steps and not their mean, judges the first wave, which costs half.
+The input common mode is set by the system. Every bench finds by a DC sweep the input level that puts the buffer output at 0.26 V, the centre of the cell span, and takes the 250 mV input span about it. `vctrl` is found by one search (`benches/vctrl_search.sp`), which starts from the delay table's point for the run's own corner (`tables/delay_start.sp`) and simulates two waves 32 ns apart a try, with the clock's high time, judging the second, at most three tries. inl, droop and tstep, whose records are waves launched from idle, tune the first wave, which costs half. A line that has written for some hundreds of ns runs a longer step than the second wave (1.023 ns at tt at the delay table's point), which no bench judges yet; it is listed in `signoff/pending`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -149,7 +149,7 @@ Yosys's `write_spice` was tried and is not used. It writes each cell's pins in t
 | layout | `sc_array.py`, the gdstk script of the drawn array, and its notes |
 | signoff | the configurations of the whole circuit and the drawn array, the copied locked limits, and `pending` |
 | tests | tests of the measurement code and the netlist writer, with their cases |
-| model | the waveform model, its fit from block runs, the model bench and the long-run benchmark |
+| model | the waveform model, its fit, the model bench, the committed parameters of each corner and the long-run benchmark |
 | doc | datasheet, waveform model, design review, design failures, runs outside CI, plots |
 
 ## Planted faults
@@ -161,33 +161,31 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
 | tests/faults/group1_wrong_tap.patch | the enable latch of group 1 is set from tap 11, so segment 1 joins after cells 8 to 10 have sampled | segment_join (dltune) |
 | tests/faults/cap_width_typo.patch | the hold capacitor drawn 11 um by 11.5 um in layout/sc_array.py, about 4% smaller in every cell | LVS of sc_array |
 | tests/faults/held_count_short.patch | the hold timer of rtl/wctl.sv sets held at a count of 2, so held rises one period early | logic_bench (wctl_bench) |
-| tests/faults/buffer_sink_width.patch | the buffer's sink drawn 300 um wide in place of 3000 um, so it sinks 0.21 mA in place of 2.9 mA at tt | model_agreement, not entered (see below) |
+| tests/faults/buffer_sink_width.patch | the buffer's sink drawn 300 um wide in place of 3000 um, so it sinks 0.21 mA in place of 2.9 mA at tt | model_agreement (model bench) |
 
-The last patch moves err_mv_rms to 11.6 mV at tt and 31.6 mV at ss_cold in hand-patched runs of the model bench. It is not entered as a fault, because signoff counts a fault only on a row that passes without it, and model_agreement is missed. It is listed in `signoff/pending`.
+The last patch moves err_mv_rms to 8.46 mV at tt in a hand-patched run of the model bench outside CI, against 0.42 mV without it. It re-runs the model bench at every corner after the spec check, which costs CI the length of one model bench run.
 
 ## CPU time
 
-Wall seconds of one run, each ngspice run on one thread, from the clean-clone run of commit 01eaa8f that made the results above, in which eight runs shared the eight cores.
+Wall seconds of one run, each ngspice run on one thread, from the clean-clone run of commit 822c840, in which eight runs shared the eight cores.
 
 | Run | One run | Runs |
 |---|---|---|
-| model (four simulations in turn) | 807 to 1029 s | 5 |
-| droop (four records in one run) | 776 to 972 s | 5 |
-| inl | 718 to 960 s | 5 |
-| func (two records) | 533 to 688 s | 5 |
-| dltune | 111 to 301 s | 5, and 5 more for the planted fault |
-| readmem | 126 to 201 s | 5 |
-| startup | 134 to 156 s | 5 |
-| tstep, one sample | 42 to 123 s | 30 |
-| wctl_phase | 70 to 82 s | 5 |
-| wctl_flow | 59 s | 1 |
+| model (training, timing, read, noise and pulse runs in turn) | 1395 to 1812 s | 5, and 5 more for the planted fault |
+| inl | 561 to 740 s in that run; 637 to 864 s in the run of a8ce82d, whose deck it has again | 5 |
+| func (two records, 18 judged cells each) | 421 to 558 s | 5 |
+| droop (four records in one run) | 418 to 470 s | 5 |
+| dltune | 110 to 306 s | 5, and 5 more for the planted fault |
+| startup | 129 to 142 s | 5 |
+| readmem | 120 to 158 s | 5 |
+| tstep, one sample | 29 to 36 s | 30 |
+| wctl_phase | 69 to 79 s | 5 |
+| wctl_flow | 62 s | 1 |
 | bw, noise | under 25 s | 5 each |
 | wctl_bench, wctl_reset | under 1 s | 1 each, and 1 more for the planted fault |
-| sc_array DRC, LVS and extraction | 7, 2 and 2 s | 1 each |
-| array_hold (sc_array alone, three trunk levels in turn) | 53 to 62 s | 5 |
+| sc_array DRC, LVS and extraction | under 10 s each | 1 each |
+| array_hold (sc_array alone, three trunk levels in turn) | about 60 s | 5 |
 
-In the model bench at tt the timing run took 144 s of CPU, the noise run 10 s, the array run 291 s and the whole-circuit pulse 452 s. The whole-circuit runs above, without the planted fault, add up to about 5.8 hours of CPU, against about 6.7 hours for the same runs before, mainly because inl and func lost their warm-up records and the level benches' vctrl search stops within 5 ps of the step. droop grew, since it now holds four records, and readmem and the model's array run take a 0.2 ns step. array_hold runs three trunk levels in turn, at a 0.2 ns step in place of 20 ps, which moved its figure at ff by 0.04 mV.
+In the model bench at tt the training run took 855 s of CPU, the timing run 140 s, the read run 74 s, the noise run 9 s and the whole-circuit pulse about 465 s. The whole-circuit runs add up to about 5.4 hours of CPU, against 5.8 hours in the run of a8ce82d: func, droop and tstep lost about 40% (only the judged cells are read, droop and tstep run at reltol 1e-3, tstep takes its first try within 5% of the step), and the model bench grew from about 900 s to about 1,600 s a corner, because its write side is now fitted from the whole circuit at reltol 1e-4 and its pulse runs at 1e-4. The model benches run last in the spec check and take its last 25 to 30 minutes, and the planted fault on model_agreement runs them again after it, so CI cannot end before about two model bench runs. The CI time of that run is in `signoff/pending` (cpu_budget), above the 30 minutes aimed at.
 
-In the clean-clone run of commit a8ce82d, the spec check of the whole circuit took 40 minutes on 8 cores, its planted faults 5 minutes and the drawn array's checks under 2 minutes, so the whole of CI took 47 minutes, against 66 before and more than the 30 minutes aimed at. This is listed in `signoff/pending`.
-
-A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. The level benches (func, inl, droop) and tstep run at reltol 3e-4 against the 1e-4 of the other benches. In the same hand runs at tt, func's levels came within 0.28 mV, and tstep's step spread within 0.01 ps, of runs at 1e-4.
+A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. func and inl run at reltol 3e-4, and droop and tstep at 1e-3, against the 1e-4 of the other benches and of the model bench. At tt, func's levels came within 0.28 mV of a run at 1e-4, tstep's spread moved by 0.04 ps from 3e-4 to 1e-3 (a tenth of its margin is 1.5 ps), and droop moved from 1.09 to 0.97 mV together with a change of its first case (a tenth of its margin is 0.89 mV). At 1e-3, func's worst cell at ss_cold moved from 0.94 to 1.65% of the swing, so func and inl keep 3e-4.
