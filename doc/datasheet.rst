@@ -286,8 +286,8 @@ the fall of its strobe through half the supply, so a negative value means that
 the cell samples before that point. It is a parameter of the waveform model,
 fitted at each corner by the model bench from a training run of the whole
 circuit on transistors (sc_array extracted, the other blocks schematic), and
-each row names the file of its fit in the clean-clone run of ``.ci/run`` named
-below. The document
+each row names the file of its fit in the clean-clone run of ``.ci/run`` at
+commit 822c840. The document
 Waveform model describes the fit.
 
 .. include:: plots/aperture.rst
@@ -314,9 +314,8 @@ from its vdd pin, because the readout current of the selected cell is
 supplied by the source in ro_bias. The buffer and the bias stay on while the
 record is held, and ro_bias steers the readout current to vss while writing
 rather than stopping it, so the two modes differ mainly by the switching of
-the delay line. func measured 4.65 mW on the common supply at tt while writing
-in the run at 01eaa8f, against 4.43 mW for the circuit that this table was
-made on.
+the delay line. func measured 4.65 mW at tt while writing, the sum of the blocks'
+supplies, in the run at 822c840, from which the table below is drawn.
 
 .. include:: plots/power.rst
 
@@ -336,11 +335,12 @@ Characteristic curves
 
 The bandwidth, noise, droop and step curves below are drawn from the run
 folders of the sign-off benches named in their captions, which write their
-curve data there. The images of this revision and the power table above
-were made by the former sheet decks on the circuit of commit 5672f21,
-before the straps of the drawn array, the segment parks, the column clamp and
-the stronger readout source. They are listed in ``signoff/pending`` until
-they are drawn again from a clean-clone run of ``.ci/run``.
+curve data there. The bandwidth, noise and step curves, the power table and
+the aperture table were drawn from the clean-clone run of ``.ci/run`` at
+commit 822c840. The droop curve was made by the former sheet deck on the
+circuit of commit 5672f21, before the straps of the drawn array, the segment
+parks, the column clamp and the stronger readout source, and is listed in
+``signoff/pending`` until it is drawn again from a clean-clone run.
 
 .. figure:: datasheet_transfer.png
 

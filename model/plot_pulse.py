@@ -65,7 +65,7 @@ def main():
     rms = np.sqrt(np.mean(table["error_v"] ** 2)) * 1e3
     run = folder.resolve().parents[2].name if len(folder.resolve().parents) > 2 else folder.name
     axis.set_title(f"{run} at {p.corner}: transistors with sc_array extracted and the other blocks\n"
-                   f"schematic, against the model fitted from block runs, {rms:.2f} mV rms", fontsize=8)
+                   f"schematic, against the model fitted from its training runs, {rms:.2f} mV rms", fontsize=8)
     figure.tight_layout()
     figure.savefig(png)
     return 0 if window.any() else 1

@@ -161,9 +161,9 @@ Each planted fault is a patch that `signoff run` applies to a copy of the projec
 | tests/faults/group1_wrong_tap.patch | the enable latch of group 1 is set from tap 11, so segment 1 joins after cells 8 to 10 have sampled | segment_join (dltune) |
 | tests/faults/cap_width_typo.patch | the hold capacitor drawn 11 um by 11.5 um in layout/sc_array.py, about 4% smaller in every cell | LVS of sc_array |
 | tests/faults/held_count_short.patch | the hold timer of rtl/wctl.sv sets held at a count of 2, so held rises one period early | logic_bench (wctl_bench) |
-| tests/faults/buffer_sink_width.patch | the buffer's sink drawn 300 um wide in place of 3000 um, so it sinks 0.21 mA in place of 2.9 mA at tt | model_agreement (model bench) |
+| tests/faults/buffer_sink_width.patch | the buffer's sink drawn 300 um wide in place of 3000 um, so it sinks 0.21 mA in place of 2.9 mA at tt | model_agreement, not entered (see below) |
 
-The last patch moves err_mv_rms to 8.46 mV at tt in a hand-patched run of the model bench outside CI, against 0.42 mV without it. It re-runs the model bench at every corner after the spec check, which costs CI the length of one model bench run.
+The last patch moves err_mv_rms to 8.46 mV at tt and 7.28 mV at ss, against 0.42 and 0.74 mV without it, in the fault phase of the clean-clone run of commit 822c840, where it was entered. signoff gives a fault's row a share of the cores, so that phase ran the 25-minute model bench at two corners at a time, and it would have taken over an hour. The entry was removed to keep CI clear of its 120-minute cut-off, and the fault is listed in `signoff/pending`.
 
 ## CPU time
 
@@ -171,7 +171,7 @@ Wall seconds of one run, each ngspice run on one thread, from the clean-clone ru
 
 | Run | One run | Runs |
 |---|---|---|
-| model (training, timing, read, noise and pulse runs in turn) | 1395 to 1812 s | 5, and 5 more for the planted fault |
+| model (training, timing, read, noise and pulse runs in turn) | 1395 to 1812 s | 5 |
 | inl | 561 to 740 s in that run; 637 to 864 s in the run of a8ce82d, whose deck it has again | 5 |
 | func (two records, 18 judged cells each) | 421 to 558 s | 5 |
 | droop (four records in one run) | 418 to 470 s | 5 |
@@ -186,6 +186,6 @@ Wall seconds of one run, each ngspice run on one thread, from the clean-clone ru
 | sc_array DRC, LVS and extraction | under 10 s each | 1 each |
 | array_hold (sc_array alone, three trunk levels in turn) | about 60 s | 5 |
 
-In the model bench at tt the training run took 855 s of CPU, the timing run 140 s, the read run 74 s, the noise run 9 s and the whole-circuit pulse about 465 s. The whole-circuit runs add up to about 5.4 hours of CPU, against 5.8 hours in the run of a8ce82d: func, droop and tstep lost about 40% (only the judged cells are read, droop and tstep run at reltol 1e-3, tstep takes its first try within 5% of the step), and the model bench grew from about 900 s to about 1,600 s a corner, because its write side is now fitted from the whole circuit at reltol 1e-4 and its pulse runs at 1e-4. The model benches run last in the spec check and take its last 25 to 30 minutes, and the planted fault on model_agreement runs them again after it, so CI cannot end before about two model bench runs. The CI time of that run is in `signoff/pending` (cpu_budget), above the 30 minutes aimed at.
+In the model bench at tt the training run took 855 s of CPU, the timing run 140 s, the read run 74 s, the noise run 9 s and the whole-circuit pulse about 465 s. The whole-circuit runs add up to about 5.4 hours of CPU, against 5.8 hours in the run of a8ce82d: func, droop and tstep lost about 40% (only the judged cells are read, droop and tstep run at reltol 1e-3, tstep takes its first try within 5% of the step), and the model bench grew from about 900 s to about 1,600 s a corner, because its write side is now fitted from the whole circuit at reltol 1e-4 and its pulse runs at 1e-4. The model benches run last in the spec check and take its last 25 to 30 minutes, and a planted fault on model_agreement would run them again after it, at two or three corners at a time. The CI time of that run is in `signoff/pending` (cpu_budget), above the 30 minutes aimed at.
 
 A whole-circuit run evaluates about 1,400 PSP transistors at every Newton iteration (714 in the delay line, and 440 in the extracted array, where every finger is a device), about 13 ms at tt. In hand runs of func at tt, about half of the time points went to the waves of the delay line, and about a third to the clock edges, each of which costs the write control some 40 points even while the record is held and read. func and inl run at reltol 3e-4, and droop and tstep at 1e-3, against the 1e-4 of the other benches and of the model bench. At tt, func's levels came within 0.28 mV of a run at 1e-4, tstep's spread moved by 0.04 ps from 3e-4 to 1e-3 (a tenth of its margin is 1.5 ps), and droop moved from 1.09 to 0.97 mV together with a change of its first case (a tenth of its margin is 0.89 mV). At 1e-3, func's worst cell at ss_cold moved from 0.94 to 1.65% of the swing, so func and inl keep 3e-4.
