@@ -32,15 +32,15 @@ TRAINING_FRAMES = 11
 TIMING_FRAMES = 2
 TIMING_CELL = 8
 FROZEN_AFTER = 8e-9
+DC_LEVELS = (0.0, 0.0, 1.0, 1.0, -1.0, -1.0)
+LATENCY_GUESS = 6.35e-9
+CHANGE_AFTER = 31.45e-9
 
 # Group 0 of the next frame joins at tap -5, as cell 27 samples, so in frames written back
 # to back cell 27 samples the kick of that join, which a frozen record never sees. Its
 # offset comes from the frozen frame alone, it takes the shared gain, and the tracking
 # fit leaves it out.
 NEXT_JOIN_CELL = 32 - 5
-DC_LEVELS = (0.0, 0.0, 1.0, 1.0, -1.0, -1.0)
-LATENCY_GUESS = 6.35e-9
-CHANGE_AFTER = 31.45e-9
 
 # Edges come every 2.25 ns, so that consecutive edges fall a quarter of a step later
 # against the sampling instants. Two frames have 1 ns ramps and one 0.3 ns ramps.
@@ -54,6 +54,8 @@ READ_WRITE_PITCH = 2e-9
 READ_HELD = 250e-9
 READ_START = 265.6e-9
 READ_SETTLE = 60e-9
+
+# the judged frame is the fourth after the reset
 PULSE_FRAME = 3
 
 # The training run reads four cells of its frozen frame, which sets the read offset of the
